@@ -3,15 +3,26 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim pytest signoff pending test sim model-records clean
+.PHONY: all tables cosim layout pytest signoff pending test sim model-records clean
 
-all: tables cosim
+all: tables cosim layout
 
 # SIZING TABLES
 tables: $(BUILD)/sizing/gmid_nfet_01v8_lvt_tt.npz
 
 $(BUILD)/sizing/gmid_nfet_01v8_lvt_tt.npz: sizing/gmid_sweep.py sizing/kit.py
 	$(PYTHON) sizing/gmid_sweep.py --out $(BUILD)/sizing
+
+# SERVO CORE LAYOUT
+# Each layout/pbs_*.py draws one block into build/gds. Shared drawing code
+# lives in the other modules of layout/, so every block depends on them.
+LAYOUT_BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/pbs_*.py))
+LAYOUT_COMMON := $(filter-out $(wildcard layout/pbs_*.py),$(wildcard layout/*.py))
+
+layout: $(foreach block,$(LAYOUT_BLOCKS),$(BUILD)/gds/$(block).gds)
+
+$(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_COMMON)
+	$(PYTHON) layout/$*.py $@
 
 # CONTROL LOGIC FOR D_COSIM
 cosim:
