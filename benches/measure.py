@@ -384,6 +384,29 @@ def tone(t, v, freq):
     return float(amplitude), float(phase), float(dc)
 
 
+def period_average(t, v, period):
+    """Mean of v over one period centred on each point of a uniform grid.
+
+    The record is resampled at 64 points a period, and the window runs from
+    half a period before to half a period after each returned time, so a tone
+    of that period averages out and a step shows at its own time. The record
+    must span at least two periods. Returns (times, averages).
+    """
+    t, v = _pair(t, v, "t", "v", minimum=4)
+    period = _scalar(period, "period", positive=True)
+    _increasing(t, "t", strict=False)
+    span = t[-1] - t[0]
+    if span < 2 * period:
+        raise MeasureError("record is shorter than two periods")
+    points = 64
+    count = int(math.floor(span / period * points))
+    grid, samples = _uniform(t, v, t[0], t[0] + count * period / points, count)
+    running = np.concatenate(([0.0], np.cumsum(samples)))
+    averages = (running[points:] - running[:-points]) / points
+    centres = grid[: averages.size] + (period - period / points) / 2
+    return centres, averages
+
+
 def thd_dbc(t, v, freq, harmonics=5):
     """Total harmonic distortion in dBc over harmonics 2 to `harmonics`.
 

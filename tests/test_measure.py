@@ -331,6 +331,46 @@ def test_tone_rejects():
         measure.tone(t, np.full_like(t, np.nan), 1e6)
 
 
+# PERIOD AVERAGE
+
+def test_period_average_removes_tone_and_keeps_step():
+    t = np.linspace(0, 2e-3, 20001)
+    step = np.where(t >= 1e-3, 0.1, -0.2)
+    centres, averages = measure.period_average(t, step + 0.3 * np.sin(2 * np.pi * 1e4 * t), 1e-4)
+    early = (centres > 0.2e-3) & (centres < 0.9e-3)
+    late = centres > 1.1e-3
+    assert np.allclose(averages[early], -0.2, atol=2e-3)
+    assert np.allclose(averages[late], 0.1, atol=2e-3)
+    crossing = measure.crossing(centres, averages, -0.05, rising=True)
+    assert crossing == pytest.approx(1e-3, abs=3e-6)
+
+
+def test_period_average_wrong_period_leaves_ripple():
+    t = np.linspace(0, 2e-3, 20001)
+    _, averages = measure.period_average(t, 0.3 * np.sin(2 * np.pi * 1e4 * t), 2e-4 / 3)
+    assert np.max(np.abs(averages)) > 0.05
+
+
+def test_period_average_then_settling():
+    t = np.linspace(0, 3e-3, 30001)
+    v = 0.5 * np.exp(-t / 4e-4) + 0.3 * np.sin(2 * np.pi * 1e4 * t)
+    centres, averages = measure.period_average(t, v, 1e-4)
+    settled = measure.settling_time(centres, averages, 0.5e-3, 0.0, 0.05)
+    assert settled == pytest.approx(4e-4 * math.log(10) - 0.5e-3, abs=5e-6)
+
+
+def test_period_average_rejects():
+    t = np.linspace(0, 1e-4, 101)
+    with pytest.raises(MeasureError):
+        measure.period_average(t, np.zeros_like(t), 1e-4)
+    with pytest.raises(MeasureError):
+        measure.period_average(t, np.zeros_like(t), 0.0)
+    with pytest.raises(MeasureError):
+        measure.period_average(t, np.full_like(t, np.nan), 1e-5)
+    with pytest.raises(MeasureError):
+        measure.period_average(t[::-1], np.zeros_like(t), 1e-5)
+
+
 @pytest.mark.parametrize("third, expected", [(0.01, -40.0), (0.02, -33.979)])
 def test_thd_third_harmonic(third, expected):
     freq = 10e3
