@@ -6,8 +6,12 @@ module pbs_ctrl (
   input  logic [2:0] gain,
   input  logic [7:0] count,
   output logic [4:0] sel,
-  output logic       fast
+  output logic       fast,
+  output logic [2:0] step
 );
+
+  // Each exit step holds the servo at one intermediate corner.
+  localparam logic [7:0] STEP_CLOCKS = 8'd16;
 
   logic [1:0] release_sync;
   logic       core_rst_n;
@@ -54,21 +58,33 @@ module pbs_ctrl (
   // The decoded tap is compared, so codes 4 to 7 never restart fast mode.
   assign start = !armed || (tap != sel);
 
-  // TAP REGISTER AND FAST TIMER
+  // TAP REGISTER AND SERVO MODE TIMER
+  // Fast mode lasts count clocks, then the three exit steps follow for
+  // STEP_CLOCKS each. A start during any of them begins again with fast mode.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       armed     <= 1'b0;
       sel       <= 5'b00001;
       remaining <= 8'd0;
       fast      <= 1'b0;
+      step      <= 3'b000;
     end else if (start) begin
       armed     <= 1'b1;
       sel       <= tap;
       remaining <= count;
       fast      <= (count != 8'd0);
-    end else if (remaining != 8'd0) begin
+      step      <= 3'b000;
+    end else if (remaining > 8'd1) begin
       remaining <= remaining - 8'd1;
-      fast      <= (remaining != 8'd1);
+    end else if (remaining == 8'd1) begin
+      if (fast || step[0] || step[1]) begin
+        remaining <= STEP_CLOCKS;
+        step      <= fast ? 3'b001 : {step[1:0], 1'b0};
+      end else begin
+        remaining <= 8'd0;
+        step      <= 3'b000;
+      end
+      fast <= 1'b0;
     end
   end
 

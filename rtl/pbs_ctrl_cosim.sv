@@ -2,7 +2,7 @@
 
 module pbs_ctrl_cosim (
   input  logic [12:0] din,   // {count[7:0], gain[2:0], rst_n, clk}
-  output logic [5:0]  dout   // {fast, sel[4:0]}
+  output logic [8:0]  dout   // {step[2:0], fast, sel[4:0]}
 );
 
   pbs_ctrl core (
@@ -11,7 +11,8 @@ module pbs_ctrl_cosim (
     .gain  (din[4:2]),
     .count (din[12:5]),
     .sel   (dout[4:0]),
-    .fast  (dout[5])
+    .fast  (dout[5]),
+    .step  (dout[8:6])
   );
 
 endmodule

@@ -13,6 +13,7 @@ module reset_test;
   logic [7:0] count;
   logic [4:0] sel;
   logic       fast;
+  logic [2:0] step;
 
   pbs_ctrl dut (
     .clk   (clk),
@@ -20,7 +21,8 @@ module reset_test;
     .gain  (gain),
     .count (count),
     .sel   (sel),
-    .fast  (fast)
+    .fast  (fast),
+    .step  (step)
   );
 
   integer seed = 7311;
@@ -29,10 +31,10 @@ module reset_test;
 
   task automatic sample(input string where);
     samples = samples + 1;
-    if ((^{sel, fast}) === 1'bx) begin
+    if ((^{sel, fast, step}) === 1'bx) begin
       unknowns = unknowns + 1;
       if (unknowns <= 10)
-        $display("unknown output %s at %0t: sel %b fast %b", where, $time, sel, fast);
+        $display("unknown output %s at %0t: sel %b fast %b step %b", where, $time, sel, fast, step);
     end
   endtask
 

@@ -7,6 +7,7 @@ module tb_pbs_ctrl;
   localparam int unsigned SEED = 32'h2f6b_91c3;
   localparam time PERIOD = 4000ns;   // 250 kHz
   localparam int RANDOM_CYCLES = 4000;
+  localparam int STEP_CLOCKS = 16;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -14,6 +15,7 @@ module tb_pbs_ctrl;
   logic [7:0] count = 8'd0;
   logic [4:0] sel;
   logic       fast;
+  logic [2:0] step;
 
   pbs_ctrl dut (
     .clk   (clk),
@@ -21,7 +23,8 @@ module tb_pbs_ctrl;
     .gain  (gain),
     .count (count),
     .sel   (sel),
-    .fast  (fast)
+    .fast  (fast),
+    .step  (step)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -44,6 +47,7 @@ module tb_pbs_ctrl;
   // REFERENCE MODEL
   // The pins are seen two edges late, the control starts on the third edge
   // after release, and fast is high for the count edges that follow a start.
+  // The three exit steps follow for STEP_CLOCKS edges each.
   int model_edge;          // rising edges since reset release
   int pin_history[2];      // gain at the previous two edges, [1] is older
   int model_tap;
@@ -85,17 +89,25 @@ module tb_pbs_ctrl;
     return model_armed && (model_edge - 1 - start_edge) < start_count;
   endfunction
 
+  function automatic logic [2:0] model_step();
+    int elapsed;
+    elapsed = model_edge - 1 - start_edge - start_count;
+    if (!model_armed || start_count == 0 || elapsed < 0 || elapsed >= 3 * STEP_CLOCKS)
+      return 3'b000;
+    return 3'b001 << (elapsed / STEP_CLOCKS);
+  endfunction
+
   // COMPARISON
   int failures = 0;
   int checks = 0;
 
   function automatic void compare(string where);
     checks++;
-    if (sel !== model_sel() || fast !== model_fast()) begin
+    if (sel !== model_sel() || fast !== model_fast() || step !== model_step()) begin
       failures++;
       if (failures <= 10)
-        $display("mismatch %s at %0t: sel %b fast %b, model sel %b fast %b",
-                 where, $time, sel, fast, model_sel(), model_fast());
+        $display("mismatch %s at %0t: sel %b fast %b step %b, model sel %b fast %b step %b",
+                 where, $time, sel, fast, step, model_sel(), model_fast(), model_step());
     end
   endfunction
 
