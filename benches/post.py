@@ -54,10 +54,14 @@ def noise():
 def settle():
     for polarity in ("1", "-1"):
         final = data(f"settle_final{polarity}.dat")["final"][0]
-        record = data(f"settle{polarity}.dat")
-        time = scale(record)
-        settled = measure.settling_time(time, record["vd"], TIME_CHANGE, final, TOL_SETTLE)
+        record = data(f"settle{polarity}_0.dat")
+        settled = measure.settling_time(scale(record), record["vd"], TIME_CHANGE, final, TOL_SETTLE)
         show("t_settle_us", settled * 1e6)
+        for phase in (1, 2):
+            record = data(f"settle{polarity}_{phase}.dat")
+            time, average = measure.period_average(scale(record), record["vd"], 1 / FREQ_TONE)
+            settled = measure.settling_time(time, average, TIME_CHANGE, final, TOL_SETTLE)
+            show("tone_t_settle_us", settled * 1e6)
 
 
 def startup():
@@ -107,6 +111,8 @@ def stab():
     for mode in (0, 1):
         show("pm_int_deg", loop(f"stab_int{mode}"))
     show("pm_int_cm_deg", loop("stab_intcm"))
+    for mode in range(5):
+        show("pm_rep_deg", loop(f"stab_rep{mode}"))
 
 
 BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, startup=startup, fn=fn, thd=thd, stab=stab)

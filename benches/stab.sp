@@ -3,9 +3,10 @@ loop gains of the main amplifier and the integrator by double injection (Tian)
 
 * Injection levels, one loop at a time: main differential (mdv, mdi), main
 * common mode (mcv, mci), integrator differential (idv, idi), integrator
-* common mode (icv, ici)
+* common mode (icv, ici), replica bias (rbv, rbi). Modes: 0 slow, 1 fast,
+* 2 to 4 the exit steps.
 .param code=4 mode=0
-.param mdv=0 mdi=0 mcv=0 mci=0 idv=0 idi=0 icv=0 ici=0
+.param mdv=0 mdi=0 mcv=0 mci=0 idv=0 idi=0 icv=0 ici=0 rbv=0 rbi=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -24,6 +25,9 @@ vsel2 sel2 0 {code == 2 ? vdd : 0}
 vsel3 sel3 0 {code == 3 ? vdd : 0}
 vsel4 sel4 0 {code == 4 ? vdd : 0}
 vfast fast 0 {mode == 1 ? vdd : 0}
+vstep1 step1 0 {mode == 2 ? vdd : 0}
+vstep2 step2 0 {mode == 3 ? vdd : 0}
+vstep3 step3 0 {mode == 4 ? vdd : 0}
 
 * ADC LOAD
 clp outp 0 2p
@@ -35,7 +39,7 @@ cln outn 0 2p
 xbias vdd 0 ibias vcm ib_ota ib_int ib_inj ib_rep pbs_bias
 xgain vdd 0 inp inn vsp vsn fp fn outp outn sel0 sel1 sel2 sel3 sel4 pbs_gainnet
 xota vdd 0 ota_inp ota_inn outp outn vcm ib_ota ota_cmo ota_cmi pbs_ota
-xrep vdd 0 ib_rep fast vbn vbp pbs_replica
+xrep vdd 0 ib_rep fast step1 step2 step3 vbo vbn vbp pbs_replica
 xpr vdd 0 outp sump outn sumn vbn vbp pbs_pseudores
 xint vdd 0 sump sumn int_gp int_gn intp intn vcm ib_int int_cmo int_cmi pbs_integrator
 xinj vdd 0 intp intn fp fn ib_inj pbs_injector
@@ -52,6 +56,8 @@ iprobe_ip 0 int_gp dc 0 ac {idi/2}
 iprobe_in 0 int_gn dc 0 ac {-idi/2}
 vprobe_ic int_cmi int_cmo dc 0 ac {icv}
 iprobe_ic 0 int_cmi dc 0 ac {ici}
+vprobe_rb vbn vbo dc 0 ac {rbv}
+iprobe_rb 0 vbn dc 0 ac {rbi}
 
 * WIRE LOADS
 cw_vcm vcm 0 20f
@@ -168,5 +174,30 @@ ac dec 20 10 2G
 let vy_re = real(v(int_cmi))
 let vy_im = imag(v(int_cmi))
 wrdata stab_intcm.i.dat vy_re vy_im
+destroy all
+alterparam ici = 0
+
+* REPLICA BIAS LOOP, EVERY MODE
+foreach mode 0 1 2 3 4
+  alterparam mode = $mode
+  alterparam rbv = 1
+  alterparam rbi = 0
+  reset
+  ac dec 20 1m 1G
+  let vy_re = real(v(vbn))
+  let vy_im = imag(v(vbn))
+  let i_re = real(-i(vprobe_rb))
+  let i_im = imag(-i(vprobe_rb))
+  wrdata stab_rep{$mode}.v.dat vy_re vy_im i_re i_im
+  destroy all
+  alterparam rbv = 0
+  alterparam rbi = 1
+  reset
+  ac dec 20 1m 1G
+  let vy_re = real(v(vbn))
+  let vy_im = imag(v(vbn))
+  wrdata stab_rep{$mode}.i.dat vy_re vy_im
+  destroy all
+end
 .endc
 .end

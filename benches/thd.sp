@@ -19,12 +19,15 @@ vsel2 sel2 0 0
 vsel3 sel3 0 0
 vsel4 sel4 0 {vdd}
 vfast fast 0 0
+vstep1 step1 0 0
+vstep2 step2 0 0
+vstep3 step3 0 0
 
 * ADC LOAD
 clp outp 0 2p
 cln outn 0 2p
 
-xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast pbs_channel
+xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 pbs_channel
 
 .control
 set num_threads=1

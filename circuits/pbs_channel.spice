@@ -1,4 +1,4 @@
-.subckt pbs_channel vdd vss inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast
+.subckt pbs_channel vdd vss inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3
 
 * BIAS
 xbias vdd vss ibias vcm ib_ota ib_int ib_inj ib_rep pbs_bias
@@ -10,7 +10,7 @@ xota vdd vss vsp vsn outp outn vcm ib_ota ota_cm ota_cm pbs_ota
 * SERVO
 * The injector inputs are crossed so that the loop is negative: a positive
 * output offset must pull current out of fp and push it into fn.
-xrep vdd vss ib_rep fast vbn vbp pbs_replica
+xrep vdd vss ib_rep fast step1 step2 step3 vbn vbn vbp pbs_replica
 xpr vdd vss outp sump outn sumn vbn vbp pbs_pseudores
 xint vdd vss sump sumn sump sumn intp intn vcm ib_int int_cm int_cm pbs_integrator
 xinj vdd vss intp intn fp fn ib_inj pbs_injector

@@ -1,8 +1,14 @@
-.subckt pbs_replica vdd vss ib fast vbn vbp
+.subckt pbs_replica vdd vss ib fast step1 step2 step3 vbo vbn vbp
 
 * MODE INVERTER
 xinvp fastb fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ fast never drives a switch gate directly
 xinvn fastb fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1p step1b step1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs1n step1b step1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2p step2b step2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs2n step2b step2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3p step3b step3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xs3n step3b step3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CURRENT DIVIDER FROM IB
 * Ratios are set by repeated unit devices because narrow and multi-finger
@@ -40,7 +46,7 @@ xpf4 pf vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xpf5 pf vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf6 pf vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpf7 pf vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw vbn fastb pf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L keeps its off leakage out of the slow current at ff_hot
+xsw vbo fastb pf vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L keeps its off leakage out of the slow current at ff_hot
 xps0 ps0 vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 in series against the 5 reference units give R slow 1.2 Gohm
 xps1 ps1 vbm ps0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps2 ps2 vbm ps1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -60,7 +66,28 @@ xps15 ps15 vbm ps14 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xps16 ps16 vbm ps15 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps17 ps17 vbm ps16 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xps18 ps18 vbm ps17 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xps19 vbn vbm ps18 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xps19 vbo vbm ps18 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* EXIT STEP CURRENTS
+* Each step adds its current to the slow string, so R rises by about three
+* times a step from fast to slow. The wide followers stay on in every step.
+xsa0 sa vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step 1, two units
+xsa1 sa vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswa vbo step1b sa vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsb0 sb0 vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step 2, two in series
+xsb1 sb vbm sb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswb vbo step2b sb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsc0 sc0 vbm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ step 3, ten in series
+xsc1 sc1 vbm sc0 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc2 sc2 vbm sc1 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc3 sc3 vbm sc2 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc4 sc4 vbm sc3 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc5 sc5 vbm sc4 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc6 sc6 vbm sc5 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc7 sc7 vbm sc6 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc8 sc8 vbm sc7 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsc9 sc vbm sc8 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xswc vbo step3b sc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * MID-SUPPLY REFERENCE
 xrt vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 750 kohm, holds the replica follower at the stack common mode
@@ -82,42 +109,11 @@ xvp vbm fast vbp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xvu vbp fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CURRENT COMPARISON
-* The mode current minus the replica current is integrated on vbn, so the
-* loop has no gain error. The capacitor keeps vbn the dominant pole, below
+* The mode current minus the replica current is integrated on vbo, so the
+* loop has no gain error. The capacitor keeps vbo the dominant pole, below
 * the follower pole at picoampere follower currents.
 xdx drn drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdy vbn drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf vbn vss sky130_fd_pr__cap_mim_m3_1 w=38 l=40 $ 3 pF
+xdy vbo drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcf vbo vss sky130_fd_pr__cap_mim_m3_1 w=38 l=40 $ 3 pF
 
-* WIRE LOAD
-cw_fastb fastb vss 2f
-cw_nb1 nb1 vss 2f
-cw_pf pf vss 2f
-cw_mid mid vss 5f
-cw_drn drn vss 2f
-cw_grep grep vss 2f
-cw_rd rd vss 2f
-cw_rt rt vss 1f
-cw_vbm vbm vss 5f
-cw_dv0 dv0 vss 2f
-cw_dv1 dv1 vss 2f
-cw_ps0 ps0 vss 2f
-cw_ps1 ps1 vss 2f
-cw_ps2 ps2 vss 2f
-cw_ps3 ps3 vss 2f
-cw_ps4 ps4 vss 2f
-cw_ps5 ps5 vss 2f
-cw_ps6 ps6 vss 2f
-cw_ps7 ps7 vss 2f
-cw_ps8 ps8 vss 2f
-cw_ps9 ps9 vss 2f
-cw_ps10 ps10 vss 2f
-cw_ps11 ps11 vss 2f
-cw_ps12 ps12 vss 2f
-cw_ps13 ps13 vss 2f
-cw_ps14 ps14 vss 2f
-cw_ps15 ps15 vss 2f
-cw_ps16 ps16 vss 2f
-cw_ps17 ps17 vss 2f
-cw_ps18 ps18 vss 2f
 .ends pbs_replica

@@ -50,6 +50,8 @@ def run(workdir, name, body, header, netlist):
     with open(path, "w") as handle:
         handle.write(f"model extraction: {name}\n.include {header}\n.include {netlist}\n")
         handle.write(body.replace("$ROOT", ROOT))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        kit.spiceinit(workdir)
     result = subprocess.run(["ngspice", "-b", os.path.basename(path)], cwd=workdir,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -150,7 +152,7 @@ meas ac x_cin find cin at=500k
 PSEUDORES = BIAS + """
 .param mode=0
 vfast fast 0 {mode == 1 ? vdd : 0}
-xrep vdd 0 ib_rep fast vbn vbp pbs_replica
+xrep vdd 0 ib_rep fast 0 0 0 vbn vbn vbp pbs_replica
 xpr vdd 0 ap bp an bn vbn vbp pbs_pseudores
 vap ap 0 {vdd/2 + 1m}
 vbp bp 0 {vdd/2}

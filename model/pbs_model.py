@@ -11,6 +11,8 @@ import numpy as np
 from scipy import signal
 
 CODES = range(5)
+CLOCK_HZ = 250e3
+STEP_CLOCKS = 16           # clocks of each exit step in pbs_ctrl
 
 
 def nominal_gain(code):
@@ -100,3 +102,46 @@ class Channel:
         time = np.linspace(0.0, duration, points)
         _, response = signal.step(system, T=time)
         return time, offset * response
+
+
+# TIME-VARYING SERVO
+def exit_schedule(count, corners, clock_hz=CLOCK_HZ, step_clocks=STEP_CLOCKS):
+    """Servo corner against time after a start of the sequencer at t = 0.
+
+    corners are [fast, step 1, step 2, step 3, slow] in Hz. Fast mode lasts
+    count clocks and each exit step step_clocks. count = 0 stays slow.
+    Returns a function of time.
+    """
+    if len(corners) != 5:
+        raise ValueError("corners must be fast, three exit steps and slow")
+    clock = 1.0 / clock_hz
+    edges = [count * clock + k * step_clocks * clock for k in range(4)] if count else []
+
+    def corner_at(time):
+        if not edges or time < 0 or time >= edges[-1]:
+            return corners[4]
+        for index, edge in enumerate(edges):
+            if time < edge:
+                return corners[index]
+        return corners[4]
+
+    return corner_at
+
+
+def gain_change(gain_before, gain_after, offset, corner_at, duration, tone=0.0,
+                tone_freq=10e3, tone_phase=0.0, clip=1.4, step=0.1e-6):
+    """Differential output after a gain change at t = 0, servo corner varying.
+
+    vout = clip(G(t) * vin(t) - y) and dy/dt = 2 pi f_hp(t) * vout, where y is
+    the servo's share referred to the output, settled before the change at
+    G_before * offset. The tone is tone * sin(2 pi tone_freq t + tone_phase)
+    at the input. Forward Euler on a fixed step. Returns (time, vout).
+    """
+    time = np.arange(0.0, duration, step)
+    vin = offset + tone * np.sin(2 * np.pi * tone_freq * time + tone_phase)
+    vout = np.empty_like(time)
+    share = gain_before * offset
+    for index, instant in enumerate(time):
+        vout[index] = min(max(gain_after * vin[index] - share, -clip), clip)
+        share += 2 * np.pi * corner_at(instant) * vout[index] * step
+    return time, vout

@@ -15,7 +15,7 @@ vfast fast 0 {mode*vdd}
 vchp chp 0 {vdd/2}
 vchn chn 0 {vdd/2}
 
-xrep vdd vss ibr fast vbn vbp pbs_replica
+xrep vdd vss ibr fast 0 0 0 vbn vbn vbp pbs_replica
 xres vdd vss chp xp chn xn vbn vbp pbs_pseudores
 xint vdd vss xp xn gp gn outp outn vcm ibi cmo cmi pbs_integrator
 

@@ -15,7 +15,7 @@ ban an 0 v = v(half) + v(x)
 vbp bp 0 {vdd/2}
 vbn bn 0 {vdd/2}
 
-xrep vdd vss ib fast vbias vbp pbs_replica
+xrep vdd vss ib fast 0 0 0 vbias vbias vbp pbs_replica
 xres vdd vss ap bp an bn vbias vbp pbs_pseudores
 
 .control

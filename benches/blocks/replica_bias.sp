@@ -14,7 +14,7 @@ van an 0 {vdd-0.2}
 vbp bp 0 {vdd/2}
 vbn bn 0 {vdd/2}
 
-xrep vdd vss ib fast vbias vbp pbs_replica
+xrep vdd vss ib fast 0 0 0 vbias vbias vbp pbs_replica
 xres vdd vss ap bp an bn vbias vbp pbs_pseudores
 
 .control

@@ -36,7 +36,7 @@ clb outb 0 2p
 * SERVO
 * The injector takes vip from intn, so a rising outa sources current into fa
 * and pulls outa back down.
-xrep vdd vss ibr fast vbn vbp pbs_replica
+xrep vdd vss ibr fast 0 0 0 vbn vbn vbp pbs_replica
 xres vdd vss outa xp outb xn vbn vbp pbs_pseudores
 xint vdd vss xp xn xp xn intp intn vcm ibi cm cm pbs_integrator
 xinj vdd vss intn intp fa fb ibj pbs_injector

@@ -1,0 +1,84 @@
+# Graded exit from fast mode
+
+When fast mode ends with a signal present, the integrator keeps the servo's
+share of that instant's signal, and the share decays at the slow corner. With a
+single step from a 10 to 18 kHz fast corner to the 106 to 141 Hz slow corner, a
+5 mV peak 10 kHz tone at 36 dB leaves a period-averaged step of up to about
+170 mV after a 12 to 36 dB change. The output then needs 1.6 to 2.5 ms to come
+within 50 mV. We hold this case to row e)'s 50 mV and 500 µs in a row of our
+own, tone_settling.
+
+## Schedule
+
+The sequencer now leaves fast mode through three exit steps of 16 clocks
+(64 µs) each, and the servo corner falls by about three times at every step.
+The share that the integrator holds at each step is then close to the steady
+share of the next, so each step leaves a residue that decays in one or two
+tone periods.
+
+| Mode | `fast` | `step1` | `step2` | `step3` | R per side at tt | Corner at tt |
+|---|---|---|---|---|---|---|
+| fast | 1 | 0 | 0 | 0 | 12.8 MΩ | 12.2 kHz |
+| exit step 1 | 0 | 1 | 0 | 0 | 42.5 MΩ | 3.7 kHz |
+| exit step 2 | 0 | 0 | 1 | 0 | 128 MΩ | 1.2 kHz |
+| exit step 3 | 0 | 0 | 0 | 1 | 388 MΩ | 405 Hz |
+| slow | 0 | 0 | 0 | 0 | 1130 MΩ | 139 Hz |
+
+Resistances are from the replica_modes block deck at tt on the schematic. The
+corners scale the hp bench's 139 Hz slow corner at tt by the resistance ratios.
+
+The model's time-varying servo (model/exit_schedule.py, run at tt on
+2026-12-23) gives the worst settling over eight tone phases, counted from the
+start of fast mode:
+
+| Count | Exit | Without tone | With the tone |
+|---|---|---|---|
+| 100 | single step | 52 µs | 2276 µs |
+| 100 | three steps | 52 µs | 402 µs |
+| 32 | single step | 52 µs | 2070 µs |
+| 32 | three steps | 52 µs | 129 µs |
+
+The model has no slew limit and no synchroniser delay (three clocks, 12 µs).
+Fast mode only has to carry the DC change, which the settle bench shows done
+within 62 to 81 µs at count 100. A count of 100 leaves the exit to start
+400 µs after the change, so the tone case would have about 100 µs left. The
+benches that run the sequencer (settle, startup and fn) therefore use count 32,
+which is what we recommend in the datasheet. Count 0 still gives no fast mode
+and no exit steps.
+
+## Logic
+
+pbs_ctrl gains a three-bit output `step`. After the last fast clock, `step[0]`,
+`step[1]` and `step[2]` are high in turn for 16 clocks each, and all are low
+afterwards. A start (reset release or a change of the decoded tap) during fast
+mode or an exit step loads the counter with count and begins again with fast
+mode. A change between codes 4 to 7 starts nothing. Outputs are registered, so
+no mode line glitches.
+
+## Circuit
+
+pbs_replica gets one switched current for each exit step, made of the same
+unit devices as its other mode currents: two units in parallel for step 1, two
+in series for step 2 and ten in series for step 3. Each adds to the slow
+string, which stays on. In every exit step the wide followers stay on, as in
+slow mode, and only fast mode moves `vbp` to vdd. Each step line has its own
+inverter in the replica, so no logic output drives a switch gate directly.
+
+The replica's bias loop integrates the mode current less the replica current on
+a 3 pF MIM capacitor at `vbo`. That node is now a port of its own, and
+pbs_channel ties it to `vbn`, which drives the follower sinks of the replica
+and of both stacks. The stab bench opens the loop between the two ports and
+prints its phase margin in every mode (stability_replica, at least 45° at
+every corner). At tt it is 82 to 90°.
+
+## Benches and rows
+
+| Row | Bench | Figure | Limit |
+|---|---|---|---|
+| tone_settling | settle, with a 5 mV peak 10 kHz tone, both signs | tone_t_settle_us | ≤ 500 µs |
+| stability_replica | stab, replica loop in slow, fast and each exit step | pm_rep_deg | ≥ 45° |
+
+The settle bench runs each polarity twice, without and with the tone, from the
+same final value (.op at code 4 in slow mode). With the tone, the differential
+output is averaged over one tone period centred on each time point before the
+50 mV band is applied.
