@@ -56,6 +56,7 @@ def sweep(device, corner, outdir, vds=None):
     vds = vdd / 2 if vds is None else vds
     rundir = os.path.join(outdir, f"run_{device}_{corner}")
     os.makedirs(rundir, exist_ok=True)
+    kit.spiceinit(rundir)
     with open(os.path.join(rundir, "sweep.sp"), "w") as handle:
         handle.write(deck(device, corner, vds))
     result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=rundir, capture_output=True, text=True)

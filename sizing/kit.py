@@ -27,6 +27,16 @@ def pdk_combined():
     return path
 
 
+def spiceinit(folder):
+    """Write the kit's ngspice start-up settings into a run folder.
+
+    ngbehavior=hsa makes nf split W as the kit's models expect, so a device of
+    several fingers simulates as it does in sign-off runs.
+    """
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+
 def header(corner, mismatch=False, seed=1):
     """Model includes, temperature and vdd parameter for one corner."""
     c = CORNERS.get(corner) or CROSSINGS.get(corner)

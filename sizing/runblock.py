@@ -25,6 +25,7 @@ def run(deck, corner, mismatch=False, seed=1, out=None):
     name = os.path.splitext(os.path.basename(deck))[0]
     rundir = out or os.path.join(ROOT, "build", "blocks", name, f"{corner}_s{seed}" if mismatch else corner)
     os.makedirs(rundir, exist_ok=True)
+    kit.spiceinit(rundir)
     with open(os.path.join(rundir, "run.sp"), "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rundir, capture_output=True, text=True)
