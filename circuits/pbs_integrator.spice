@@ -8,7 +8,7 @@ xnb1 nb1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 xbp2 pb2 nb1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 xpb2 pb2 pb2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, leaves 0.2 V on the top sources
 xbn2 nb2 ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
-xnb2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.2 V on the bottom sinks
+xnb2 nb2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode, leaves 0.2 V on the bottom sinks (l=2 left 0.13 V and put them in triode)
 
 * INPUT PAIR
 xtail tail nb1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 16 uA, wide for 0.2 V at ss_cold
@@ -44,18 +44,4 @@ xcin outp xn sky130_fd_pr__cap_mim_m3_1 w=70 l=72
 * sets the unity-gain frequency below the folding-node pole.
 xclp outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=23 $ 1 pF
 xcln outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=23
-
-* WIRE LOAD
-cw_nb1 nb1 vss 5f
-cw_pb2 pb2 vss 5f
-cw_nb2 nb2 vss 5f
-cw_tail tail vss 5f
-cw_f1 f1 vss 5f
-cw_f2 f2 vss 5f
-cw_s1 s1 vss 2f
-cw_s2 s2 vss 2f
-cw_ct1 ct1 vss 2f
-cw_ct2 ct2 vss 2f
-cw_sa sa vss 3f
-cw_sb sb vss 3f
 .ends pbs_integrator
