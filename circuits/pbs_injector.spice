@@ -46,22 +46,4 @@ xrtp2 rtp2 vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 xrtn1 rtn1 vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 xrtn2 rtn2 vss vss sky130_fd_pr__res_high_po w=0.69 l=78
 
-* WIRE LOAD
-cw_nbias nbias vss 5f
-cw_pbias pbias vss 5f
-cw_rnd rnd vss 2f
-cw_rtc rtc vss 2f
-cw_dcopy dcopy vss 2f
-cw_rpd rpd vss 2f
-cw_rsp1 rsp1 vss 1f
-cw_rsp2 rsp2 vss 1f
-cw_rsn1 rsn1 vss 1f
-cw_rsn2 rsn2 vss 1f
-cw_sp sp vss 3f
-cw_sn sn vss 3f
-cw_sm sm vss 2f
-cw_rtp1 rtp1 vss 1f
-cw_rtp2 rtp2 vss 1f
-cw_rtn1 rtn1 vss 1f
-cw_rtn2 rtn2 vss 1f
 .ends pbs_injector

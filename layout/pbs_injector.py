@@ -1,0 +1,391 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "layout", "pbs_injector")
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+TOP = "pbs_injector"
+
+# LAYERS
+LI, MCON = (67, 20), (67, 44)
+MET1, VIA1 = (68, 20), (68, 44)
+MET2, VIA2 = (69, 20), (69, 44)
+MET3, VIA3 = (70, 20), (70, 44)
+MET4 = (71, 20)
+MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
+NWELL = (64, 20)
+
+# DEVICE CELLS
+# name: generator, parameters (w is the width of one finger)
+DEVICES = {
+    "pair": ("nfet_01v8_lvt", dict(w=5, l=0.5, nf=2)),
+    "tail": ("nfet_01v8", dict(w=10, l=2, nf=2)),
+    "source": ("pfet_01v8_lvt", dict(w=4, l=4, nf=4)),
+    "mirror": ("pfet_01v8", dict(w=2, l=1, nf=5)),
+    "half": ("pfet_01v8", dict(w=2.8, l=1, nf=1)),
+    "rdeg": ("res_high_po_1p41", dict(l=209, nx=2)),
+    "rsrc": ("res_high_po_0p69", dict(l=156, nx=5)),
+    "rtail": ("res_high_po_0p69", dict(l=78, nx=6)),
+}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def generate_devices():
+    if os.path.isdir(WORK):
+        shutil.rmtree(WORK)
+    os.makedirs(WORK)
+    lines = []
+    for name, (generator, parameters) in DEVICES.items():
+        cell = f"{TOP}_{name}"
+        lines.append(f"set p [sky130::sky130_fd_pr__{generator}_defaults]")
+        for key, value in parameters.items():
+            lines.append(f"dict set p {key} {value}")
+        if generator.startswith(("nfet", "pfet")):
+            lines.append("dict set p botc 0")
+        lines += [f"load {cell}", f"sky130::sky130_fd_pr__{generator}_draw $p", f"save {cell}", f"gds write {cell}.gds"]
+    lines.append("quit -noprompt")
+    with open(os.path.join(WORK, "devices.tcl"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(WORK, "magic.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "devices.tcl"],
+                       cwd=WORK, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    cells = {}
+    for name in DEVICES:
+        path = os.path.join(WORK, f"{TOP}_{name}.gds")
+        cell = gdstk.read_gds(path).top_level()[0]
+        # drop the generator's boundary marker, which the flattened top would repeat
+        cell.filter([(235, 4)])
+        cells[name] = cell
+    return cells
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
+
+
+def outline(rects):
+    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
+
+
+# DRAWING
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+        self.shapes = []
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+        if net is not None:
+            self.shapes.append((layer, net, (x0, y0, x1, y1)))
+
+    def square(self, layer, x, y, half, net=None):
+        self.rect(layer, x - half, y - half, x + half, y + half, net)
+
+    def via1(self, x, y, net):
+        self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+        self.square(VIA1, x, y, 0.075)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.1)
+
+    def stack(self, x, y, net):
+        # met1 to met4 on one spot
+        self.via1(x, y, net)
+        self.square(MET2, x, y, 0.2, net)
+        self.via2(x, y)
+        self.square(MET3, x, y, 0.25, net)
+        self.square(VIA3, x, y, 0.1)
+        self.square(MET4, x, y, 0.25, net)
+
+    def check(self, layer, spacing):
+        items = [(net, box) for shape_layer, net, box in self.shapes if shape_layer == layer]
+        clashes = []
+        for index, (net, box) in enumerate(items):
+            for other_net, other in items[index + 1:]:
+                if net == other_net:
+                    continue
+                if (box[0] - spacing < other[2] and other[0] - spacing < box[2]
+                        and box[1] - spacing < other[3] and other[1] - spacing < box[3]):
+                    clashes.append((net, box, other_net, other))
+        return clashes
+
+
+# TRANSISTOR UNITS
+# A generated transistor with its gate side toward the channel
+class Unit:
+    def __init__(self, cell, x0, edge, flip, columns, gate, ring):
+        self.cell, self.flip = cell, flip
+        self.nets_of_columns, self.gate_net, self.ring_net = columns, gate, ring
+        li = boxes(cell, LI)
+        self.ring = outline(li)
+        bx0, by0, bx1, by1 = cell.bounding_box()[0] + cell.bounding_box()[1]
+        self.width = bx1 - bx0
+        self.ox = snap(x0 - bx0)
+        # the channel side is local +y; a flipped unit faces down
+        self.oy = snap(edge + by1) if flip else snap(edge - by1)
+        metal = boxes(cell, MET1)
+        self.columns = sorted((m for m in metal if m[3] - m[1] > 0.8), key=lambda m: m[0])
+        self.pads = sorted((m for m in metal if m[3] - m[1] <= 0.8), key=lambda m: m[0])
+        assert len(self.columns) == len(columns)
+
+    def at(self, x, y):
+        return self.ox + x, (self.oy - y) if self.flip else (self.oy + y)
+
+    def draw(self, drawing, layout):
+        drawing.cell.add(gdstk.Reference(self.cell, (self.ox, self.oy), x_reflection=self.flip))
+        sign = -1 if self.flip else 1
+        terminals = []
+
+        # source and drain columns
+        for column, net in zip(self.columns, self.nets_of_columns):
+            cx = (column[0] + column[2]) / 2
+            x, y = self.at(cx, column[3] - 0.16)
+            drawing.via1(x, y, net)
+            terminals.append((net, x, y))
+
+        # gate strap, brought out beside the ring
+        pad_y0, pad_y1 = self.pads[0][1], self.pads[0][3]
+        gate_x = self.ring[2] + 0.45
+        gate_y = (pad_y0 + pad_y1) / 2
+        xa, ya = self.at(self.pads[0][0], pad_y0)
+        xb, yb = self.at(gate_x, pad_y1)
+        drawing.rect(MET1, xa, ya, xb, yb, self.gate_net)
+        x, y = self.at(gate_x, gate_y)
+        drawing.rect(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16, self.gate_net)
+        drawing.square(VIA1, x, y, 0.075)
+        terminals.append((self.gate_net, x, y))
+
+        # guard ring tap in the corner
+        x, y = self.at(self.ring[0] + 0.085, self.ring[3] - 0.085)
+        drawing.square(MCON, x, y, 0.085)
+        drawing.rect(MET1, x - 0.175, y - 0.175, x + 0.175, y + 0.175, self.ring_net)
+        drawing.square(VIA1, x, y, 0.075)
+        terminals.append((self.ring_net, x, y))
+
+        for net, x, y in terminals:
+            layout.stub(net, x, y, sign)
+
+
+# RESISTOR ARRAYS
+# A generated resistor array turned by 90 degrees, so its resistors run along x
+class Band:
+    def __init__(self, cell, left, bottom, left_nets, right_nets):
+        self.cell = cell
+        self.left_nets, self.right_nets = left_nets, right_nets
+        bx0, by0, bx1, by1 = cell.bounding_box()[0] + cell.bounding_box()[1]
+        # turned: local (x, y) goes to (ox - y, oy + x)
+        self.ox = snap(left + by1)
+        self.oy = snap(bottom - bx0)
+        self.y1 = self.oy + bx1
+        self.ring = outline(boxes(cell, LI))
+        metal = boxes(cell, MET1)
+        self.left_pads = sorted((self.turn(m) for m in metal if m[1] > 0), key=lambda m: m[1])
+        self.right_pads = sorted((self.turn(m) for m in metal if m[1] < 0), key=lambda m: m[1])
+        assert len(self.left_pads) == len(left_nets) == len(right_nets)
+
+    def turn(self, box):
+        x0, y0, x1, y1 = box
+        return (self.ox - y1, self.oy + x0, self.ox - y0, self.oy + x1)
+
+    def ring_world(self):
+        return self.turn(self.ring)
+
+    def place(self, drawing):
+        drawing.cell.add(gdstk.Reference(self.cell, (self.ox, self.oy), rotation=math.pi / 2))
+
+
+# CHANNEL
+class Layout:
+    def __init__(self, drawing, tracks, top):
+        self.drawing = drawing
+        self.track_y = {net: top - 0.6 - 0.8 * index for index, net in enumerate(tracks)}
+        self.reach = {net: [] for net in tracks}
+
+    def stub(self, net, x, y, sign):
+        # met2 from a via1 to the net's track
+        track = self.track_y[net]
+        low, high = sorted((y - 0.16 * sign, track + 0.2 * sign))
+        self.drawing.rect(MET2, x - 0.15, low, x + 0.15, high, net)
+        # stubs of one net that meet from both rows share a via
+        near = [other for other in self.reach[net] if abs(other - x) < 0.45]
+        if near:
+            self.drawing.rect(MET2, min(near[0], x) - 0.15, track - 0.2, max(near[0], x) + 0.15, track + 0.2, net)
+        else:
+            self.drawing.via2(x, track)
+        self.reach[net].append(x)
+
+    def trunk(self, net, x, y):
+        # met4 from a via stack down to the net's track
+        track = self.track_y[net]
+        self.drawing.rect(MET4, x - 0.25, track - 0.25, x + 0.25, y + 0.25, net)
+        self.drawing.square(VIA3, x, track, 0.1)
+        self.reach[net].append(x)
+
+    def tracks(self):
+        for net, xs in self.reach.items():
+            if xs:
+                y = self.track_y[net]
+                self.drawing.rect(MET3, min(xs) - 0.4, y - 0.2, max(xs) + 0.4, y + 0.2, net)
+
+
+def main():
+    out = os.path.abspath(sys.argv[1])
+    cells = generate_devices()
+    library = gdstk.Library(TOP)
+    for cell in cells.values():
+        library.add(cell)
+    top = library.new_cell(TOP)
+    drawing = Drawing(top)
+
+    # FLOORPLAN
+    # Rows of transistors face a shared channel of met3 tracks from above and
+    # below. The resistor arrays sit above the PMOS row and reach the channel
+    # on met4, clear of the met2 stubs.
+    left = 0.0
+    gap = 1.0
+    channel_top_gap = 1.0
+    tracks = ["ib", "vdd", "rsp1", "rsn1", "rpd", "rsn2", "rsp2",
+              "fp", "fn", "pbias", "nbias",
+              "sp", "sn", "vip", "vin", "dcopy", "rtp1", "rtn1", "rtc", "rnd", "rtn2", "rtp2", "vss"]
+    channel_height = 0.8 * len(tracks) + 0.4
+    row_n_top = 0.0
+    row_p_bottom = row_n_top + channel_height + 2 * channel_top_gap
+
+    # NMOS ROW
+    # Pair units in common centroid between tied-off dummies, the quarter-size
+    # copy, then the tails and their copies with a dummy at each end.
+    pair_a = (["sp", "fp", "sp"], "vip")
+    pair_b = (["sn", "fn", "sn"], "vin")
+    dummy_pair = (["vss"] * 3, "vss")
+    row_n = [("pair", dummy_pair), ("pair", pair_a), ("pair", pair_b), ("pair", pair_b), ("pair", pair_a),
+             ("pair", pair_a), ("pair", pair_b), ("pair", pair_b), ("pair", pair_a), ("pair", dummy_pair),
+             ("pair", (["dcopy", "pbias", "dcopy"], "vip")), ("pair", (["dcopy", "pbias", "dcopy"], "vin")),
+             ("tail", (["vss"] * 3, "vss")),
+             ("tail", (["rtp1", "sp", "rtp1"], "nbias")), ("tail", (["rtn1", "sn", "rtn1"], "nbias")),
+             ("tail", (["rtc", "dcopy", "rtc"], "nbias")), ("tail", (["rnd", "nbias", "rnd"], "nbias")),
+             ("tail", (["rtn2", "sn", "rtn2"], "nbias")), ("tail", (["rtp2", "sp", "rtp2"], "nbias")),
+             ("tail", (["vss"] * 3, "vss"))]
+
+    # PMOS ROW
+    # Bias mirror, then the sources and their copy between tied-off dummies.
+    row_p = [("mirror", (["vdd", "ib"] * 3, "ib")), ("half", (["vdd", "nbias"], "ib")),
+             ("source", (["vdd"] * 5, "vdd")),
+             ("source", (["rsp1", "fp"] * 2 + ["rsp1"], "pbias")), ("source", (["rsn1", "fn"] * 2 + ["rsn1"], "pbias")),
+             ("source", (["rpd", "pbias"] * 2 + ["rpd"], "pbias")), ("source", (["rsn2", "fn"] * 2 + ["rsn2"], "pbias")),
+             ("source", (["rsp2", "fp"] * 2 + ["rsp2"], "pbias")),
+             ("source", (["vdd"] * 5, "vdd"))]
+
+    layout = Layout(drawing, tracks, row_p_bottom - channel_top_gap)
+    x = left
+    row_n_units = []
+    for kind, (columns, gate) in row_n:
+        unit = Unit(cells[kind], x, row_n_top, False, columns, gate, "vss")
+        row_n_units.append(unit)
+        x += unit.width + gap
+    x = left
+    row_p_units = []
+    for kind, (columns, gate) in row_p:
+        unit = Unit(cells[kind], x, row_p_bottom, True, columns, gate, "vdd")
+        row_p_units.append(unit)
+        x += unit.width + gap
+    for unit in row_n_units + row_p_units:
+        unit.draw(drawing, layout)
+
+    # one well over the PMOS row
+    p_top = row_p_bottom + max(u.cell.bounding_box()[1][1] - u.cell.bounding_box()[0][1] for u in row_p_units)
+    drawing.rect(NWELL, left, row_p_bottom, x - gap, p_top)
+
+    # RESISTOR ARRAYS
+    # Left ends carry the signal nets, right ends the joined ones.
+    band_gap = 2.0
+    bottom = p_top + 3.0
+    rtail = Band(cells["rtail"], left, bottom, ["rtp1", "rtn1", "rtc", "rnd", "rtn2", "rtp2"], ["vss"] * 6)
+    rsrc = Band(cells["rsrc"], left, rtail.y1 + band_gap, ["rsp1", "rsn1", "rpd", "rsn2", "rsp2"], ["vdd"] * 5)
+    rdeg = Band(cells["rdeg"], left, rsrc.y1 + band_gap, ["sp", "sn"], ["sm", "sm"])
+    bands = [rtail, rsrc, rdeg]
+    for band in bands:
+        band.place(drawing)
+
+    # left ends to met4 trunks, one x each
+    slot = 0
+    for band in bands:
+        for pad, net in zip(band.left_pads, band.left_nets):
+            slot += 1
+            trunk_x = left - 0.5 - 1.0 * slot
+            y = (pad[1] + pad[3]) / 2
+            drawing.rect(MET1, trunk_x - 0.2, pad[1], pad[0] + 0.3, pad[3], net)
+            drawing.stack(trunk_x, y, net)
+            layout.trunk(net, trunk_x, y)
+
+    # joined right ends
+    for band in bands:
+        pads = band.right_pads
+        net = band.right_nets[0]
+        ring = band.ring_world()
+        x0, x1 = pads[0][0], pads[0][2]
+        if net == "vss":
+            # the strap runs over the guard ring and ties it
+            drawing.rect(MET1, x0, pads[0][1], ring[2] + 0.06, pads[-1][3], net)
+            y = pads[0][1] + 0.2
+            while y < pads[-1][3] - 0.2:
+                drawing.square(MCON, ring[2] - 0.085, y, 0.085)
+                y += 0.5
+        else:
+            drawing.rect(MET1, x0, pads[0][1], x1, pads[-1][3], net)
+        if net == "sm":
+            continue
+        middle = pads[len(pads) // 2]
+        trunk_x = ring[2] + 1.0
+        y = (middle[1] + middle[3]) / 2
+        drawing.rect(MET1, x1 - 0.3, y - 0.25, trunk_x + 0.2, y + 0.25, net)
+        drawing.stack(trunk_x, y, net)
+        layout.trunk(net, trunk_x, y)
+
+    # guard rings of the upper arrays tied to the lowest one
+    for lower, upper in zip(bands, bands[1:]):
+        x = left + 30.0
+        y0 = lower.ring_world()[3] - 0.085
+        y1 = upper.ring_world()[1] + 0.085
+        drawing.square(MCON, x, y0, 0.085)
+        drawing.square(MCON, x, y1, 0.085)
+        drawing.rect(MET1, x - 0.175, y0 - 0.175, x + 0.175, y1 + 0.175)
+
+    layout.tracks()
+
+    # PORTS
+    for net in ["vdd", "vss", "vip", "vin", "fp", "fn", "ib"]:
+        y = layout.track_y[net]
+        x = min(layout.reach[net]) - 0.2
+        drawing.rect(MET3_PIN, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+        top.add(gdstk.Label(net, (x, y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+
+    # CHECKS
+    clashes = drawing.check(MET2, 0.14) + drawing.check(MET4, 0.3) + drawing.check(MET3, 0.3) + drawing.check(MET1, 0.14)
+    for clash in clashes:
+        print("clash", clash)
+    if clashes:
+        sys.exit(1)
+
+    os.makedirs(os.path.dirname(out), exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{TOP}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
