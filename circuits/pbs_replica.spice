@@ -90,8 +90,8 @@ xsc9 sc vbm sc8 vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2
 xswc vbo step3b sc vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * MID-SUPPLY REFERENCE
-xrt vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 750 kohm, holds the replica follower at the stack common mode
-xrb mid vss vss sky130_fd_pr__res_high_po w=0.35 l=800
+xdivt vdd mid vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 750 kohm, holds the replica follower at the stack common mode
+xdivb mid vss vss sky130_fd_pr__res_high_po w=0.35 l=800
 
 * REPLICA PAIR DEVICE AND FOLLOWERS
 xrp drn grep mid mid sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of one stack device
