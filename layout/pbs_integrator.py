@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import sys
 
@@ -46,7 +47,11 @@ CAPS = {"mim70": (70, 72), "mim22": (22, 23)}
 
 
 def generate_cells():
-    os.makedirs(WORK, exist_ok=True)
+    # Magic's load opens a saved cell and draws over it, so a stale cell from
+    # an earlier size would merge with the new one. Start from an empty folder.
+    if os.path.isdir(WORK):
+        shutil.rmtree(WORK)
+    os.makedirs(WORK)
     lines = []
     for name, (kind, width, length, top, bottom) in DEVICES.items():
         lines += [
@@ -346,7 +351,6 @@ def build():
         draw.via1(vx, track_y["vdd"])
     span["vdd"] = tuple(vdd_drops)
     vss_drops = [n_x0 - 1.2, n_x1 + 1.2]
-    out_drops = {"outn": n_x0 - 3.0, "outp": n_x1 + 3.0}
 
     # capacitor row: loads outside, integrating pair mirrored in the middle
     mim70, mim22 = cells["mim70"], cells["mim22"]
@@ -370,9 +374,9 @@ def build():
         else:
             draw.rect(MET4, big[0][2] - 1.0, y0, small[0][0] + 1.0, y1)
 
-    # output drops from the channel onto the top plates
+    # output drops from the channel onto the middle of each top plate
     for net, plate in (("outn", xcip[0]), ("outp", xcin[0])):
-        vx = out_drops[net]
+        vx = (plate[0] + plate[2]) / 2
         ty = track_y[net]
         draw.via2(vx, ty)
         draw.via3(vx, ty)
@@ -383,7 +387,7 @@ def build():
     # guard ring around the capacitors
     gx0 = xcln[2][0] - 2.0
     gx1 = xclp[2][2] + 2.0
-    gy0 = xcip[2][1] - 2.0
+    gy0 = min(cap[2][1] for cap in (xcip, xcin, xcln, xclp)) - 2.0
     gy1 = cap_top + 2.0
     ring = 0.58
     draw.tap_row(gx0, gy1 - ring, gx1, gy1, False)
