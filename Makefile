@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout pytest signoff pending test sim model-records clean
+.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records clean
 
 all: tables cosim layout
 
@@ -14,15 +14,16 @@ $(BUILD)/sizing/gmid_nfet_01v8_lvt_tt.npz: sizing/gmid_sweep.py sizing/kit.py
 	$(PYTHON) sizing/gmid_sweep.py --out $(BUILD)/sizing
 
 # SERVO CORE LAYOUT
-# Each layout/pbs_*.py draws one block into build/gds. Shared drawing code
-# lives in the other modules of layout/, so every block depends on them.
+# Each layout/pbs_*.py draws one block into build/gds.
 LAYOUT_BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/pbs_*.py))
-LAYOUT_COMMON := $(filter-out $(wildcard layout/pbs_*.py),$(wildcard layout/*.py))
 
 layout: $(foreach block,$(LAYOUT_BLOCKS),$(BUILD)/gds/$(block).gds)
 
-$(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_COMMON)
+$(BUILD)/gds/%.gds: layout/%.py
 	$(PYTHON) layout/$*.py $@
+
+core-png: layout
+	$(PYTHON) layout/plot_core.py $(BUILD)/gds doc/core.png
 
 # CONTROL LOGIC FOR D_COSIM
 cosim:
