@@ -14,6 +14,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "sizing"))
+import kit  # noqa: E402
 import measure  # noqa: E402
 
 CELLS = ["pbs_bias", "pbs_ota", "pbs_gainnet", "pbs_replica", "pbs_pseudores", "pbs_integrator", "pbs_injector"]
@@ -30,7 +31,6 @@ def environment(workdir):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if header and netlist:
         return header, netlist
-    import kit
 
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     header = os.path.join(workdir, "header.spice")
