@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
-from pbs_model import Channel, Parameters, nominal_gain  # noqa: E402
+from pbs_model import Channel, Parameters, exit_schedule, gain_change, nominal_gain  # noqa: E402
 
 
 def parameters(**changes):
@@ -69,3 +69,50 @@ def test_step_response_decays_with_servo_corner():
     assert output[0] == pytest.approx(64 * 0.04, rel=1e-6)
     index = np.searchsorted(time, tau)
     assert output[index] == pytest.approx(64 * 0.04 / math.e, rel=0.01)
+
+
+# TIME-VARYING SERVO
+
+CORNERS = [12e3, 4e3, 1.2e3, 400.0, 140.0]
+
+
+def test_exit_schedule_steps_at_the_clocks():
+    corner_at = exit_schedule(32, CORNERS)
+    clock = 4e-6
+    assert corner_at(-1e-6) == 140.0
+    assert corner_at(0.0) == 12e3
+    assert corner_at(32 * clock - 1e-9) == 12e3
+    assert corner_at(32 * clock + 1e-9) == 4e3
+    assert corner_at(48 * clock + 1e-9) == 1.2e3
+    assert corner_at(64 * clock + 1e-9) == 400.0
+    assert corner_at(80 * clock + 1e-9) == 140.0
+
+
+def test_exit_schedule_count_zero_stays_slow():
+    corner_at = exit_schedule(0, CORNERS)
+    assert corner_at(0.0) == corner_at(1e-4) == 140.0
+
+
+def test_exit_schedule_rejects_short_list():
+    with pytest.raises(ValueError):
+        exit_schedule(32, CORNERS[:4])
+
+
+def test_gain_change_decays_at_the_corner():
+    corner = 1e3
+    time, vout = gain_change(4.0, 64.0, 0.01, lambda t: corner, 2e-3, step=0.05e-6)
+    expected = 0.6 * np.exp(-2 * np.pi * corner * time)
+    assert np.max(np.abs(vout - expected)) < 2e-3
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_gain_change_sign_follows_offset(offset):
+    _, vout = gain_change(4.0, 64.0, offset, lambda t: 1e3, 1e-4)
+    assert np.sign(vout[0]) == np.sign(offset)
+    assert abs(vout[0]) == pytest.approx(60 * abs(offset), rel=1e-9)
+
+
+def test_gain_change_clips():
+    _, vout = gain_change(4.0, 64.0, 0.04, lambda t: 10.0, 1e-4)
+    assert np.max(vout) == pytest.approx(1.4)
+
