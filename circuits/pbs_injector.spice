@@ -33,7 +33,7 @@ xrsn2 vdd rsn2 vss sky130_fd_pr__res_high_po w=0.69 l=156
 * PAIR
 xinp fp vip sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ gm/ID 25 at 5.5 uA for a low VGS at ss_cold, 2/gm is 14 kohm
 xinn fn vin sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xrd1 sp sm vss sky130_fd_pr__res_high_po w=1.41 l=209 $ 48 kohm, with the pair 1/Gm is 128 kohm
+xrd1 sp sm vss sky130_fd_pr__res_high_po w=1.41 l=209 $ 48 kohm, with the pair 2/Gm is 128 kohm, so Gm is about 15.6 uS
 xrd2 sm sn vss sky130_fd_pr__res_high_po w=1.41 l=209
 
 * TAILS

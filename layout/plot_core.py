@@ -57,8 +57,8 @@ def main():
     origin = {
         "pbs_integrator": (0.0, 0.0),
         "pbs_injector": (int_w + GAP, 0.0),
-        "pbs_replica": (0.0, lower + GAP),
-        "pbs_pseudores": (rep_w + GAP, lower + GAP),
+        "pbs_pseudores": (0.0, lower + GAP),
+        "pbs_replica": (res_w + GAP, lower + GAP),
     }
 
     figure, axes = plt.subplots(figsize=(7, 7 * (lower + GAP + max(rep_h, res_h))
@@ -79,7 +79,7 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("um")
     axes.set_ylabel("um")
-    axes.legend(fontsize=6, loc="upper right", ncol=3)
+    axes.legend(fontsize=6, loc="upper center", bbox_to_anchor=(0.5, -0.22), ncol=5)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
