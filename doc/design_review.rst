@@ -120,6 +120,101 @@ figures from the named block decks, all on the schematic.
        first-stage output now turns the second stage on whatever the input
        pair does, and the ota_startup block deck clamps both outputs to
        ground for 10 µs at code 0 to show it.
+   * - DR-12
+     - With 40 mV and a 5 mV peak 10 kHz tone, a 12 to 36 dB change left a
+       period-averaged step of 140 to 172 mV when fast mode ended, and the
+       output needed 1.6 to 1.9 ms to come within 50 mV.
+     - blocks e with signal present
+     - Three exit steps of 16 clocks after fast mode, each lowering the
+       corner about three times, and count 32 in the benches. Described in
+       doc/exit_steps.md.
+     - settle bench, tone_settling row (two tone phases, each sign), every
+       corner, and the planted fault exit_steps_skipped, which it catches
+       (1611 µs at tt). 92 to 275 µs at tt and ss_hot on the schematic.
+   * - DR-13
+     - Row d) ran its mismatch samples at typical only.
+     - margin of d
+     - The same 30 fixed-seed samples at ss_cold, ss_hot and ff_hot.
+     - offset bench, offset_corners row
+   * - DR-14
+     - The replica's bias loop had no stability figure, and it now changes
+       its current five ways.
+     - blocks c and e if it rings
+     - The loop is opened between the replica's vbo and vbn ports, which
+       pbs_channel ties together.
+     - stab bench, stability_replica row, slow, fast and each exit step,
+       every corner (82 to 90° at tt, 84 to 90° at ss_cold, schematic)
+   * - DR-15
+     - The followers' isolated p-wells leak into their gate nodes, and no
+       netlist holds those junctions.
+     - margin of c at ff_hot
+     - The replica's follower pocket is drawn with the same area and edge as
+       each pair's (51.66 µm², 30.44 µm), so the bias loop sees the same
+       leakage as the stacks.
+     - well_leakage block deck: 10.4 pA a pocket against a 66 pA follower
+       sink at ff_hot (ratio 0.16), 0.012 at ss_hot and 0.002 at tt. The
+       kit's junction reads no current in ngspice once its anode is above
+       ground, so it is run across the whole supply and cannot be placed in
+       the circuit. Open in signoff/pending.
+
+Review of the exit steps
+------------------------
+
+The change of doc/exit_steps.md was read by one reviewer who had only the
+specification, the plan and that note, and who worked the cases with small
+numpy models. No circuit was simulated in the review. The findings and what
+now covers them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-16
+     - Count 32 leaves 128 µs of fast mode after reset release. If the
+       replica's vbo took more than about 45 µs to reach its fast value,
+       start-up would finish at the step and slow corners, 2 to 5 ms later.
+     - margin of startup and function_dc
+     - None needed on transistors: start-up at ss_cold is 96 µs with count
+       32, the same as with count 100, so the DC is settled well inside fast
+       mode.
+     - startup bench, every corner (96.3 µs at ss_cold, 96.6 µs at tt,
+       schematic, `signoff sim` 01:15 to 01:25 UTC), fn bench
+   * - DR-17
+     - One tone phase per sign lets a single-step exit pass at about one
+       phase in six.
+     - coverage of tone_settling
+     - Two tone phases 90° apart for each sign, and a planted fault that
+       skips the exit steps.
+     - settle bench; exit_steps_skipped read 369 µs at one phase and
+       1611 µs at the other at tt
+   * - DR-18
+     - The replica loop's time constant is 36 to 47 µs in exit step 3 and
+       106 to 138 µs in slow mode, so the steps are not instant.
+     - model fidelity
+     - The transistor benches include the lag. The model's time-varying
+       servo does not yet.
+     - settle bench on transistors; the model's lag stays with the model's
+       remaining work
+   * - DR-19
+     - pbs_channel ties vbo to vbn, so a deck around it cannot open the
+       replica loop, and the step lines must be driven low in every deck
+       without the sequencer.
+     - stability_replica could not run as written
+     - The stab bench builds the channel from its leaves, as it does for the
+       other loops, and every other deck drives step1 to step3 low.
+     - stab bench; every channel deck
+   * - DR-20
+     - The model's table in doc/exit_steps.md did not reproduce (179 µs
+       against 129 µs), with the phases and the time origin unstated.
+     - documentation
+     - The note now states eight phases, the time origin and the missing
+       synchroniser delay.
+     - model/exit_schedule.py
 
 Changes after the review
 ------------------------

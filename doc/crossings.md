@@ -43,6 +43,12 @@ resistors and capacitors (ss_cold_rclow), and fast transistors at 105 C and
 | pseudores_iv | weakest rail current (nA) | 15.1 | 47.7 |
 | servo_loop | slow corner (Hz) | 201 | 90 |
 
+These block figures were made before `sizing/runblock.py` wrote the kit's
+ngspice start-up settings (doc/failures/runblock-kit-settings.md), so devices of
+several fingers simulated as wider single devices. The integrator's gain in
+particular reads 3 to 4 dB higher here than under sign-off's settings. They
+have not been rerun.
+
 The injector's largest common-mode current over its sweep is 0.79 µA at
 ss_cold_rclow, which is outside the 0.3 µA of the plan. It occurs only for
 inputs beyond the 0.26 V that 40 mV at 36 dB needs, where the current is

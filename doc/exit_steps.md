@@ -38,7 +38,11 @@ start of fast mode:
 | 32 | single step | 52 µs | 2070 µs |
 | 32 | three steps | 52 µs | 129 µs |
 
-The model has no slew limit and no synchroniser delay (three clocks, 12 µs).
+Each tone case takes the worst of eight tone phases, 45° apart. The output is
+averaged over one tone period centred on each point, and time counts from the
+start of fast mode. The model has no slew limit, no lag of the replica loop and
+no synchroniser delay (three clocks, 12 µs), so its figures are a guide to the
+schedule and not a prediction of the bench.
 Fast mode only has to carry the DC change, which the settle bench shows done
 within 62 to 81 µs at count 100. A count of 100 leaves the exit to start
 400 µs after the change, so the tone case would have about 100 µs left. The
@@ -82,3 +86,17 @@ The settle bench runs each polarity twice, without and with the tone, from the
 same final value (.op at code 4 in slow mode). With the tone, the differential
 output is averaged over one tone period centred on each time point before the
 50 mV band is applied.
+
+## Results on transistors
+
+| Bench | tt | ss_hot | Source |
+|---|---|---|---|
+| settle, no tone (µs) | 69 | 82 | schematic |
+| settle, with the tone, two phases and both signs (µs) | 92 to 205 | 273 to 275 | schematic, one phase at ss_hot |
+| startup, codes 0 and 4 (µs) | 56 to 97 | | schematic; 96 µs at ss_cold |
+| fn output DC (mV) | −0.01 | | schematic, −2.2 mV before the change |
+
+These come from `signoff sim` one bench and one corner at a time on
+2026-12-23 between 01:10 and 01:30 UTC, before the servo core was drawn.
+The sign-off run's figures on the extracted servo are in the datasheet.
+
