@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records clean
+.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings clean
 
 all: tables cosim layout
 
@@ -55,6 +55,18 @@ sim: all
 # MODEL RECORDS, 50 MS, EVERY CORNER
 model-records: all
 	for corner in tt ss_cold ss_hot ff_hot; do $(PYTHON) model/records.py $$corner || exit 1; done
+
+# STUDIES OUTSIDE CI
+# Mismatch of the slow corner at typical and of the tone case at ss_hot.
+mismatch: all
+	signoff sim signoff/studies/mismatch.toml hp --corner tt --out $(BUILD)/study/hp_mismatch
+	signoff sim signoff/studies/mismatch.toml settle --corner ss_hot --samples 10 --out $(BUILD)/study/tone_mismatch
+
+# Offset, main function and THD where the specification's ranges cross.
+crossings: all
+	signoff sim signoff/putbackservo.toml offset fn thd --corner ff_hot --at vdd=1.62 --out $(BUILD)/study/cross_ff_162
+	signoff sim signoff/putbackservo.toml offset fn thd --corner ff_hot --at temp=-40 --out $(BUILD)/study/cross_ff_cold
+	signoff sim signoff/putbackservo.toml offset fn thd --corner ss_cold --at vdd=1.98 --out $(BUILD)/study/cross_ss_198
 
 clean:
 	rm -rf $(BUILD)

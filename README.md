@@ -6,12 +6,17 @@ steps, and an on-chip analog servo removes up to 40 mV of input offset before
 the signal reaches the ADC. The servo's integrator uses a MOS pseudo-resistor
 held in subthreshold by a replica and source followers, so about a gigaohm and
 10 pF of MIM set a slow high-pass corner between about 100 and 150 Hz. A
-fast mode, timed by a small sequencer after each gain change, moves the corner to a few kHz so the
-channel settles quickly.
+fast mode, timed by a small sequencer after each gain change, moves the corner
+to 10 to 18 kHz so the channel settles quickly, and three exit steps bring it
+back to the slow corner about three times at a time, so a signal present at
+the change leaves no step behind.
 
 Every block is hand-written SPICE on the SKY130 devices, sized by Python scripts
-from gm/ID tables that the project sweeps itself. The sequencer is synthesisable
-SystemVerilog and runs inside the transistor benches through ngspice's d_cosim.
+from gm/ID tables that the project sweeps itself. The servo core (pseudo-resistor
+stacks, replica, integrator and injector) is drawn by gdstk scripts around
+Magic's device cells, and every channel bench simulates its extracted layout.
+The sequencer is synthesisable SystemVerilog and runs inside the transistor
+benches through ngspice's d_cosim.
 
 ```
            100 ohm (source)              Cf
@@ -30,7 +35,7 @@ SystemVerilog and runs inside the transistor benches through ngspice's d_cosim.
                  └──────────────┘ └───────────────┘ └───────▲────────┘
  gain[2:0], count[7:0]  ┌──────────┐ sel[4:0]       ┌───────┴────────┐
  clk 250 kHz, rst_n ───►│ pbs_ctrl ├──────────────► │  pbs_replica   │
-                        │   (SV)   ├── fast ──────► │ slow/fast bias │
+                        │   (SV)   ├ fast, step ──► │ mode currents  │
                         └──────────┘                └────────────────┘
  ibias 10 uA ──► pbs_bias ──► every block, vcm = vdd/2
 ```
@@ -48,10 +53,26 @@ gain code, because the injected current always leaves through Rf.
 | ibias | in | 10 µA into an NMOS diode |
 | sel0 to sel4 | in | one-hot tap select from pbs_ctrl (code k selects 4·2^k V/V) |
 | fast | in | servo fast mode from pbs_ctrl |
+| step1 to step3 | in | servo exit steps from pbs_ctrl, one at a time |
 
-pbs_ctrl has clk, rst_n, gain[2:0] and count[7:0]. Codes 5 to 7 select 36 dB.
-A change of the decoded tap, or reset release, holds fast mode for count clocks
-(count = 0 gives none).
+pbs_ctrl has clk, rst_n, gain[2:0] and count[7:0], and drives sel[4:0], fast
+and step[2:0]. Codes 5 to 7 select 36 dB. A change of the decoded tap, or reset
+release, holds fast mode for count clocks, and then raises step[0], step[1] and
+step[2] in turn for 16 clocks each. A change during any of them starts again
+with fast mode. Count = 0 gives neither. We recommend count 32 (128 µs), which
+the benches use, because fast mode only has to carry the DC change.
+
+| Mode | Lines high | Corner at tt |
+|---|---|---|
+| fast | fast | about 12 kHz |
+| exit step 1 | step1 | about 3.7 kHz |
+| exit step 2 | step2 | about 1.2 kHz |
+| exit step 3 | step3 | about 400 Hz |
+| slow | none | about 139 Hz |
+
+The corners scale the slow corner by the pseudo-resistance of each mode from
+the replica_modes block deck at tt (schematic). doc/exit_steps.md gives the
+reasoning and the model's comparison of schedules.
 
 ## Results at typical
 
@@ -95,17 +116,22 @@ benches/plot_fn.py. The servo removes the 2.56 V that 40 mV would give at
 
 The project needs the machine's ngspice 45, Verilator, Icarus Verilog, Yosys,
 OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, SKY130 in `$PDK_ROOT`, and
-the sign-off command `signoff`. Python 3.11 with numpy, scipy, matplotlib and
-pytest is installed into `.venv` by `.ci/run` (gdstk too, for the layout that is
-still to come).
+the sign-off command `signoff`, and Magic and Netgen for the drawn blocks.
+Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
+`.venv` by `.ci/run`.
 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main-function bench at tt and writes `build/fn_tt.png` |
+| `make layout` | draws the servo core's blocks into `build/gds/` |
+| `make core-png` | draws doc/core.png from the four blocks |
+| `make mismatch` | the slow corner over 30 mismatch samples at tt, and the tone case over 10 at ss_hot |
+| `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make tables` | sweeps gm/ID, gm/gds, current density and fT of the four core devices at every corner into `build/sizing/` |
 | `make model-records` | 50 ms slow-mode records of the model at every corner, in `build/model/` |
 | `signoff sim signoff/putbackservo.toml BENCH --corner tt` | one bench at one corner, while designing |
+| `signoff run signoff/pbs_integrator.toml` | one drawn block: DRC, LVS and its own row (likewise pbs_injector, pbs_pseudores, pbs_replica) |
 
 Activate the environment first (`source .venv/bin/activate`, after running
 `.ci/run` once or `python3 -m venv .venv && .venv/bin/pip install numpy scipy
@@ -115,12 +141,16 @@ matplotlib pytest gdstk`). `make test` is the test command that `.ci/run` calls.
 
 The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
-corners of the specification, holds each figure to the locked limits, and plants
-the faults of tests/faults/ in copies. Only a last line of SIGNOFF PASS is
+corners of the specification, with the servo core extracted from its layout,
+holds each figure to the locked limits and to the project's own rows
+(tone_settling, offset_corners, stability_replica), and plants the faults of
+tests/faults/ in copies. Each drawn block has a configuration of its own
+(signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
+block alone are judged at tt, ss_cold and ff_hot, and the integrator's
+configuration plants the layout fault. Only a last line of SIGNOFF PASS is
 signed off. What is not built yet or not met stands in signoff/pending, which
-the test command prints: the drawn and extracted servo core with its analog
-configuration, the layout fault, and the block-level budgets of the plan that
-are still missed.
+the test command prints: the model's offset and noise equations, and the
+block-level budgets of the plan that are still missed.
 
 ## Tree
 
@@ -130,7 +160,8 @@ are still missed.
 | benches/ | sign-off decks, their post script and the measurement library; blocks/ holds the block decks |
 | rtl/, tb/, flow/ | sequencer, its benches and its flow script |
 | sizing/ | model header, gm/ID and delay sweeps, sizing scripts |
+| layout/ | one gdstk script a drawn block, and the core picture |
 | model/ | behavioural model, its parameter extraction and its bench |
-| signoff/ | sign-off configuration, the copied limits, pending |
+| signoff/ | sign-off configurations (the channel and the four drawn blocks), the copied limits, pending, studies/ outside CI |
 | doc/ | design review, datasheet, failure notes |
 | tests/ | pytest, cases/, fixtures/, faults/ |
