@@ -19,8 +19,11 @@ LAYOUT_BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/pbs_*.py))
 
 layout: $(foreach block,$(LAYOUT_BLOCKS),$(BUILD)/gds/$(block).gds)
 
-$(BUILD)/gds/%.gds: layout/%.py
+$(BUILD)/gds/%.gds: layout/%.py layout/sky130_layout.py
 	$(PYTHON) layout/$*.py $@
+
+# The replica draws its pair with the pseudo-resistor's code.
+$(BUILD)/gds/pbs_replica.gds: layout/pbs_pseudores.py
 
 core-png: layout
 	$(PYTHON) layout/plot_core.py $(BUILD)/gds doc/core.png

@@ -1,24 +1,13 @@
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WORK = os.path.join(ROOT, "build", "layout", "pbs_injector")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-TOP = "pbs_injector"
+from sky130_layout import (LI, MCON, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, VIA3, Channel, Drawing, boxes,
+                           generate_devices, outline, snap)
 
-# LAYERS
-LI, MCON = (67, 20), (67, 44)
-MET1, VIA1 = (68, 20), (68, 44)
-MET2, VIA2 = (69, 20), (69, 44)
-MET3, VIA3 = (70, 20), (70, 44)
-MET4 = (71, 20)
-MET3_LABEL, MET3_PIN = (70, 5), (70, 16)
-NWELL = (64, 20)
+TOP = "pbs_injector"
 
 # DEVICE CELLS
 # name: generator, parameters (w is the width of one finger)
@@ -34,95 +23,20 @@ DEVICES = {
 }
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def generate_devices():
-    if os.path.isdir(WORK):
-        shutil.rmtree(WORK)
-    os.makedirs(WORK)
-    lines = []
-    for name, (generator, parameters) in DEVICES.items():
-        cell = f"{TOP}_{name}"
-        lines.append(f"set p [sky130::sky130_fd_pr__{generator}_defaults]")
-        for key, value in parameters.items():
-            lines.append(f"dict set p {key} {value}")
-        if generator.startswith(("nfet", "pfet")):
-            lines.append("dict set p botc 0")
-        lines += [f"load {cell}", f"sky130::sky130_fd_pr__{generator}_draw $p", f"save {cell}", f"gds write {cell}.gds"]
-    lines.append("quit -noprompt")
-    with open(os.path.join(WORK, "devices.tcl"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(WORK, "magic.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, "devices.tcl"],
-                       cwd=WORK, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
-    cells = {}
-    for name in DEVICES:
-        path = os.path.join(WORK, f"{TOP}_{name}.gds")
-        cell = gdstk.read_gds(path).top_level()[0]
-        # drop the generator's boundary marker, which the flattened top would repeat
-        cell.filter([(235, 4)])
-        cells[name] = cell
-    return cells
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return found
-
-
-def outline(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects), max(r[2] for r in rects), max(r[3] for r in rects))
-
-
 # DRAWING
-class Drawing:
-    def __init__(self, cell):
-        self.cell = cell
-        self.shapes = []
-
-    def rect(self, layer, x0, y0, x1, y1, net=None):
-        x0, x1 = sorted((snap(x0), snap(x1)))
-        y0, y1 = sorted((snap(y0), snap(y1)))
-        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-        if net is not None:
-            self.shapes.append((layer, net, (x0, y0, x1, y1)))
-
-    def square(self, layer, x, y, half, net=None):
-        self.rect(layer, x - half, y - half, x + half, y + half, net)
-
+class InjectorDrawing(Drawing):
     def via1(self, x, y, net):
         self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
         self.square(VIA1, x, y, 0.075)
-
-    def via2(self, x, y):
-        self.square(VIA2, x, y, 0.1)
 
     def stack(self, x, y, net):
         # met1 to met4 on one spot
         self.via1(x, y, net)
         self.square(MET2, x, y, 0.2, net)
-        self.via2(x, y)
+        self.square(VIA2, x, y, 0.1)
         self.square(MET3, x, y, 0.25, net)
         self.square(VIA3, x, y, 0.1)
         self.square(MET4, x, y, 0.25, net)
-
-    def check(self, layer, spacing):
-        items = [(net, box) for shape_layer, net, box in self.shapes if shape_layer == layer]
-        clashes = []
-        for index, (net, box) in enumerate(items):
-            for other_net, other in items[index + 1:]:
-                if net == other_net:
-                    continue
-                if (box[0] - spacing < other[2] and other[0] - spacing < box[2]
-                        and box[1] - spacing < other[3] and other[1] - spacing < box[3]):
-                    clashes.append((net, box, other_net, other))
-        return clashes
 
 
 # TRANSISTOR UNITS
@@ -146,7 +60,7 @@ class Unit:
     def at(self, x, y):
         return self.ox + x, (self.oy - y) if self.flip else (self.oy + y)
 
-    def draw(self, drawing, layout):
+    def draw(self, drawing, channel):
         drawing.cell.add(gdstk.Reference(self.cell, (self.ox, self.oy), x_reflection=self.flip))
         sign = -1 if self.flip else 1
         terminals = []
@@ -172,13 +86,12 @@ class Unit:
 
         # guard ring tap in the corner
         x, y = self.at(self.ring[0] + 0.085, self.ring[3] - 0.085)
-        drawing.square(MCON, x, y, 0.085)
-        drawing.rect(MET1, x - 0.175, y - 0.175, x + 0.175, y + 0.175, self.ring_net)
+        drawing.mcon(x, y, self.ring_net)
         drawing.square(VIA1, x, y, 0.075)
         terminals.append((self.ring_net, x, y))
 
         for net, x, y in terminals:
-            layout.stub(net, x, y, sign)
+            channel.stub(net, x, y, sign)
 
 
 # RESISTOR ARRAYS
@@ -210,25 +123,10 @@ class Band:
 
 
 # CHANNEL
-class Layout:
-    def __init__(self, drawing, tracks, top):
-        self.drawing = drawing
-        self.track_y = {net: top - 0.6 - 0.8 * index for index, net in enumerate(tracks)}
-        self.reach = {net: [] for net in tracks}
+STUB = 0.3
 
-    def stub(self, net, x, y, sign):
-        # met2 from a via1 to the net's track
-        track = self.track_y[net]
-        low, high = sorted((y - 0.16 * sign, track + 0.2 * sign))
-        self.drawing.rect(MET2, x - 0.15, low, x + 0.15, high, net)
-        # stubs of one net that meet from both rows share a via
-        near = [other for other in self.reach[net] if abs(other - x) < 0.45]
-        if near:
-            self.drawing.rect(MET2, min(near[0], x) - 0.15, track - 0.2, max(near[0], x) + 0.15, track + 0.2, net)
-        else:
-            self.drawing.via2(x, track)
-        self.reach[net].append(x)
 
+class InjectorChannel(Channel):
     def trunk(self, net, x, y):
         # met4 from a via stack down to the net's track
         track = self.track_y[net]
@@ -236,21 +134,15 @@ class Layout:
         self.drawing.square(VIA3, x, track, 0.1)
         self.reach[net].append(x)
 
-    def tracks(self):
-        for net, xs in self.reach.items():
-            if xs:
-                y = self.track_y[net]
-                self.drawing.rect(MET3, min(xs) - 0.4, y - 0.2, max(xs) + 0.4, y + 0.2, net)
-
 
 def main():
     out = os.path.abspath(sys.argv[1])
-    cells = generate_devices()
+    cells = generate_devices(TOP, DEVICES)
     library = gdstk.Library(TOP)
     for cell in cells.values():
         library.add(cell)
     top = library.new_cell(TOP)
-    drawing = Drawing(top)
+    drawing = InjectorDrawing(top)
 
     # FLOORPLAN
     # Rows of transistors face a shared channel of met3 tracks from above and
@@ -290,21 +182,21 @@ def main():
              ("source", (["rsp2", "fp"] * 2 + ["rsp2"], "pbias")),
              ("source", (["vdd"] * 5, "vdd"))]
 
-    layout = Layout(drawing, tracks, row_p_bottom - channel_top_gap)
-    x = left
-    row_n_units = []
-    for kind, (columns, gate) in row_n:
-        unit = Unit(cells[kind], x, row_n_top, False, columns, gate, "vss")
-        row_n_units.append(unit)
-        x += unit.width + gap
-    x = left
-    row_p_units = []
-    for kind, (columns, gate) in row_p:
-        unit = Unit(cells[kind], x, row_p_bottom, True, columns, gate, "vdd")
-        row_p_units.append(unit)
-        x += unit.width + gap
+    channel = InjectorChannel(drawing, tracks, row_p_bottom - channel_top_gap, STUB)
+
+    def place(row, edge, flip, ring):
+        x = left
+        units = []
+        for kind, (columns, gate) in row:
+            unit = Unit(cells[kind], x, edge, flip, columns, gate, ring)
+            units.append(unit)
+            x += unit.width + gap
+        return units, x
+
+    row_n_units, _ = place(row_n, row_n_top, False, "vss")
+    row_p_units, x = place(row_p, row_p_bottom, True, "vdd")
     for unit in row_n_units + row_p_units:
-        unit.draw(drawing, layout)
+        unit.draw(drawing, channel)
 
     # one well over the PMOS row
     p_top = row_p_bottom + max(u.cell.bounding_box()[1][1] - u.cell.bounding_box()[0][1] for u in row_p_units)
@@ -330,7 +222,7 @@ def main():
             y = (pad[1] + pad[3]) / 2
             drawing.rect(MET1, trunk_x - 0.2, pad[1], pad[0] + 0.3, pad[3], net)
             drawing.stack(trunk_x, y, net)
-            layout.trunk(net, trunk_x, y)
+            channel.trunk(net, trunk_x, y)
 
     # joined right ends
     for band in bands:
@@ -354,7 +246,7 @@ def main():
         y = (middle[1] + middle[3]) / 2
         drawing.rect(MET1, x1 - 0.3, y - 0.25, trunk_x + 0.2, y + 0.25, net)
         drawing.stack(trunk_x, y, net)
-        layout.trunk(net, trunk_x, y)
+        channel.trunk(net, trunk_x, y)
 
     # guard rings of the upper arrays tied to the lowest one
     for lower, upper in zip(bands, bands[1:]):
@@ -365,14 +257,13 @@ def main():
         drawing.square(MCON, x, y1, 0.085)
         drawing.rect(MET1, x - 0.175, y0 - 0.175, x + 0.175, y1 + 0.175)
 
-    layout.tracks()
+    channel.draw()
 
     # PORTS
     for net in ["vdd", "vss", "vip", "vin", "fp", "fn", "ib"]:
-        y = layout.track_y[net]
-        x = min(layout.reach[net]) - 0.2
-        drawing.rect(MET3_PIN, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-        top.add(gdstk.Label(net, (x, y), layer=MET3_LABEL[0], texttype=MET3_LABEL[1]))
+        y = channel.track_y[net]
+        x = min(channel.reach[net]) - 0.2
+        drawing.pin(MET3, net, x, y, 0.3, 0.3)
 
     # CHECKS
     clashes = drawing.check(MET2, 0.14) + drawing.check(MET4, 0.3) + drawing.check(MET3, 0.3) + drawing.check(MET1, 0.14)

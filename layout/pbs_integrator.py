@@ -1,30 +1,12 @@
 import os
-import shutil
-import subprocess
 import sys
 
 import gdstk
 
-CELL = "pbs_integrator"
-WORK = os.path.join("build", "layout", CELL)
+from sky130_layout import (DIFF, LABEL, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP, VIA1, VIA2,
+                           VIA3, Drawing, boxes, generate_devices)
 
-# LAYERS
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+CELL = "pbs_integrator"
 
 # DEVICE CELLS
 # Every finger is its own single-finger device, so that the pair can be
@@ -47,59 +29,10 @@ CAPS = {"mim70": (70, 72), "mim22": (22, 23)}
 
 
 def generate_cells():
-    # Magic's load opens a saved cell and draws over it, so a stale cell from
-    # an earlier size would merge with the new one. Start from an empty folder.
-    if os.path.isdir(WORK):
-        shutil.rmtree(WORK)
-    os.makedirs(WORK)
-    lines = []
-    for name, (kind, width, length, top, bottom) in DEVICES.items():
-        lines += [
-            f"set p [sky130::sky130_fd_pr__{kind}_defaults]",
-            f"dict set p w {width}",
-            f"dict set p l {length}",
-            "dict set p nf 1",
-            "dict set p guard 0",
-            f"dict set p topc {top}",
-            f"dict set p botc {bottom}",
-            f"load {CELL}_{name}",
-            f"sky130::sky130_fd_pr__{kind}_draw $p",
-            f"save {CELL}_{name}",
-            f"gds write {CELL}_{name}.gds",
-        ]
-    for name, (width, length) in CAPS.items():
-        lines += [
-            "set p [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]",
-            f"dict set p w {width}",
-            f"dict set p l {length}",
-            f"load {CELL}_{name}",
-            "sky130::sky130_fd_pr__cap_mim_m3_1_draw $p",
-            f"save {CELL}_{name}",
-            f"gds write {CELL}_{name}.gds",
-        ]
-    lines.append("quit -noprompt")
-    with open(os.path.join(WORK, "devices.tcl"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "devices.tcl"],
-                            cwd=WORK, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    cells = {}
-    for name in list(DEVICES) + list(CAPS):
-        path = os.path.join(WORK, f"{CELL}_{name}.gds")
-        if not os.path.exists(path):
-            sys.exit(f"magic did not write {path}\n{result.stdout}\n{result.stderr}")
-        source = gdstk.read_gds(path)
-        cells[name] = next(c for c in source.top_level())
-    return cells
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return found
+    devices = {name: (kind, dict(w=width, l=length, nf=1, guard=0, topc=top, botc=bottom))
+               for name, (kind, width, length, top, bottom) in DEVICES.items()}
+    devices.update({name: ("cap_mim_m3_1", dict(w=width, l=length)) for name, (width, length) in CAPS.items()})
+    return generate_devices(CELL, devices, keep_boundary=True)
 
 
 # FINGER GEOMETRY
@@ -122,18 +55,11 @@ class Finger:
 
 
 # DRAWING HELPERS
-class Drawing:
-    def __init__(self, top):
-        self.top = top
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
-                                     layer=layer[0], datatype=layer[1]))
-
+class IntegratorDrawing(Drawing):
     def label(self, layer, text, x, y):
         self.rect(layer, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         lay, kind = LABEL[layer]
-        self.top.add(gdstk.Label(text, (x, y), layer=lay, texttype=kind))
+        self.cell.add(gdstk.Label(text, (x, y), layer=lay, texttype=kind))
 
     def via1(self, x, y):
         self.rect(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -323,7 +249,7 @@ def build():
     fingers = {name: Finger(name, cells[name]) for name in DEVICES}
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     top = gdstk.Cell(CELL)
-    draw = Drawing(top)
+    draw = IntegratorDrawing(top)
 
     verticals, extents = place_row(top, draw, fingers)
     (p1_x0, p1_x1), (n_x0, n_x1), (p2_x0, p2_x1) = extents

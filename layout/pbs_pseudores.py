@@ -1,33 +1,22 @@
 import math
 import os
-import shutil
-import subprocess
 import sys
 
 import gdstk
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-WORK = os.path.join(ROOT, "build", "layout", "pbs_pseudores")
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+from sky130_layout import (DIFF, DNWELL, MCON, MET1, MET2, MET3, NWELL, TAP, VIA1, VIA2, Drawing, generate_devices,
+                           middle, snap)
+
 TOP = "pbs_pseudores"
 
-# LAYERS
-DNWELL, NWELL = (64, 18), (64, 20)
-DIFF, TAP = (65, 20), (65, 44)
-MCON = (67, 44)
-MET1, VIA1 = (68, 20), (68, 44)
-MET2, VIA2 = (69, 20), (69, 44)
-MET3 = (70, 20)
-LABELS = {MET2: ((69, 5), (69, 16)), MET3: ((70, 5), (70, 16))}
-
 # DEVICE CELLS
-# name: generator, width of one finger, length, fingers
+# w is the width of one finger
 DEVICES = {
-    "stack": ("pfet_01v8_lvt", 4, 2, 2),
-    "limit": ("pfet_01v8", 2, 0.7, 1),
-    "wide": ("nfet_01v8_lvt", 4, 0.5, 1),
-    "narrow": ("nfet_01v8_lvt", 0.42, 8, 1),
-    "sink": ("nfet_01v8", 0.42, 4, 2),
+    "stack": ("pfet_01v8_lvt", dict(w=4, l=2, nf=2)),
+    "limit": ("pfet_01v8", dict(w=2, l=0.7, nf=1)),
+    "wide": ("nfet_01v8_lvt", dict(w=4, l=0.5, nf=1)),
+    "narrow": ("nfet_01v8_lvt", dict(w=0.42, l=8, nf=1)),
+    "sink": ("nfet_01v8", dict(w=0.42, l=4, nf=2)),
 }
 
 # PAIR CELL GEOMETRY
@@ -53,74 +42,22 @@ DUMMY_WIDTH = 7.6  # keeps its n-well 1.27 um from the first stack (nwell.2a)
 PATTERN = ["PNNPPNNP", "NPPNNPPN"]
 
 
-def snap(value):
-    return round(value / 0.005) * 0.005
+# CONTACTS
+def mcon(drawing, x, y, horizontal=True):
+    drawing.centred(MCON, x, y, 0.17, 0.17)
+    drawing.centred(MET1, x, y, 0.29 if horizontal else 0.23, 0.23 if horizontal else 0.29)
 
 
-def rect(cell, layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))), (snap(max(x0, x1)), snap(max(y0, y1))),
-                             layer=layer[0], datatype=layer[1]))
+def via1(drawing, x, y):
+    drawing.centred(VIA1, x, y, 0.15, 0.15)
+    drawing.centred(MET1, x, y, 0.32, 0.32)
+    drawing.centred(MET2, x, y, 0.32, 0.32)
 
 
-def centred(cell, layer, x, y, width, height):
-    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-
-
-def mcon(cell, x, y, horizontal=True):
-    centred(cell, MCON, x, y, 0.17, 0.17)
-    centred(cell, MET1, x, y, 0.29 if horizontal else 0.23, 0.23 if horizontal else 0.29)
-
-
-def via1(cell, x, y):
-    centred(cell, VIA1, x, y, 0.15, 0.15)
-    centred(cell, MET1, x, y, 0.32, 0.32)
-    centred(cell, MET2, x, y, 0.32, 0.32)
-
-
-def via2(cell, x, y):
-    centred(cell, VIA2, x, y, 0.2, 0.2)
-    centred(cell, MET2, x, y, 0.4, 0.4)
-    centred(cell, MET3, x, y, 0.5, 0.5)
-
-
-def label(cell, layer, text, x, y, width, height):
-    text_layer, pin_layer = LABELS[layer]
-    centred(cell, pin_layer, x, y, width, height)
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer[0], texttype=text_layer[1]))
-
-
-# DEVICE GENERATION
-def generate_devices():
-    # Start from an empty folder, because load picks up a stale .mag of the
-    # same name and the generator then draws over the old device.
-    if os.path.isdir(WORK):
-        shutil.rmtree(WORK)
-    os.makedirs(WORK)
-    lines = []
-    for name, (generator, width, length, fingers) in DEVICES.items():
-        lines += [
-            f"load {TOP}_{name} -silent",
-            f"set p [sky130::sky130_fd_pr__{generator}_defaults]",
-            f"dict set p w {width}",
-            f"dict set p l {length}",
-            f"dict set p nf {fingers}",
-            "dict set p botc 0",
-            f"sky130::sky130_fd_pr__{generator}_draw $p",
-            f"save {TOP}_{name}",
-            f"gds write {TOP}_{name}.gds",
-        ]
-    lines.append("quit -noprompt")
-    script = os.path.join(WORK, "devices.tcl")
-    with open(script, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(WORK, "devices.log"), "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC, script],
-                       cwd=WORK, stdout=log, stderr=subprocess.STDOUT, check=True, stdin=subprocess.DEVNULL)
-    cells = {}
-    for name in DEVICES:
-        library = gdstk.read_gds(os.path.join(WORK, f"{TOP}_{name}.gds"))
-        cells[name] = [cell for cell in library.cells if cell.name == f"{TOP}_{name}"][0]
-    return cells
+def via2(drawing, x, y):
+    drawing.centred(VIA2, x, y, 0.2, 0.2)
+    drawing.centred(MET2, x, y, 0.4, 0.4)
+    drawing.centred(MET3, x, y, 0.5, 0.5)
 
 
 # A generated device placed at a quarter turn, centred on its bounding box
@@ -170,19 +107,15 @@ class Device:
         return (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
 
 
-def middle(box):
-    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
 # PAIR CELL
 def place_stack(devices):
     (x0, y0), (x1, y1) = devices["stack"].bounding_box()
     return Device(devices["stack"], 0, STACK_X0 + (x1 - x0) / 2, BAND + (y1 - y0) / 2)
 
 
-def pair_cell(devices):
-    cell = gdstk.Cell(f"{TOP}_pair")
-
+# Devices, wells and wiring that pbs_replica copies too. The caller draws the
+# rails and the stack's outer strips and gates.
+def draw_pair(drawing, devices):
     # stack devices in their own n-well, body on the middle node
     stack = place_stack(devices)
     dnwell_y0 = stack.bbox[3] + WELL_TO_DNWELL
@@ -217,82 +150,92 @@ def pair_cell(devices):
     pocket_y1 = narrow.bbox[3] + PSD_TO_NWELL
     height = snap(pocket_y1 + RING_IN)
     for device in (stack, sink, narrow, wide, limit):
-        cell.add(device.reference)
+        drawing.cell.add(device.reference)
 
     # WELLS
-    rect(cell, DNWELL, 0, dnwell_y0, WIDTH, height)
-    rect(cell, NWELL, -RING_OUT, dnwell_y0 - RING_OUT, WIDTH + RING_OUT, pocket_y0)
-    rect(cell, NWELL, -RING_OUT, pocket_y1, WIDTH + RING_OUT, height + RING_OUT)
-    rect(cell, NWELL, -RING_OUT, dnwell_y0 - RING_OUT, RING_IN, height + RING_OUT)
-    rect(cell, NWELL, separator_x0, dnwell_y0 - RING_OUT, WIDTH + RING_OUT, height + RING_OUT)
+    drawing.rect(DNWELL, 0, dnwell_y0, WIDTH, height)
+    drawing.rect(NWELL, -RING_OUT, dnwell_y0 - RING_OUT, WIDTH + RING_OUT, pocket_y0)
+    drawing.rect(NWELL, -RING_OUT, pocket_y1, WIDTH + RING_OUT, height + RING_OUT)
+    drawing.rect(NWELL, -RING_OUT, dnwell_y0 - RING_OUT, RING_IN, height + RING_OUT)
+    drawing.rect(NWELL, separator_x0, dnwell_y0 - RING_OUT, WIDTH + RING_OUT, height + RING_OUT)
 
-    # RAILS
-    rails = {}
-    rect(cell, MET2, 0, TRACK_Y["vss"] - RAIL / 2, WIDTH, TRACK_Y["vss"] + RAIL / 2)
-    rails["vss"] = TRACK_Y["vss"]
+    # RAIL HEIGHTS
+    rails = {"vss": TRACK_Y["vss"]}
     sink_gate = sink.gates[-1]
     rails["vbn"] = snap(sink_gate[3] - 1.2)
     limit_gate = limit.gates[0]
     rails["vbp"] = snap(middle(limit_gate)[1])
     narrow_drain = narrow.strips[1]
     rails["vdd"] = snap(middle(narrow_drain)[1])
-    for name in ("vbn", "vbp", "vdd"):
-        rect(cell, MET2, 0, rails[name] - RAIL / 2, WIDTH, rails[name] + RAIL / 2)
 
-    # STACK WIRING
-    # outer strips run down into the track band, the middle one to the ring
-    left, centre, right = stack.strips
-    for strip in (left, right):
-        rect(cell, MET1, strip[0], TRACK_Y["P"] - 0.2, strip[2], strip[3])
+    # STACK MIDDLE STRIP
+    centre = stack.strips[1]
     ring = stack.ring
     cx = middle(centre)[0]
-    rect(cell, MET1, centre[0], ring[1], centre[2], centre[3])
-    mcon(cell, cx, ring[1] + 0.085)
+    drawing.rect(MET1, centre[0], ring[1], centre[2], centre[3])
+    mcon(drawing, cx, ring[1] + 0.085)
     pm_x = ring[0] + 0.085
-    mcon(cell, pm_x, middle(centre)[1], horizontal=False)
-    gates = stack.gates
-    rect(cell, MET1, gates[0][0], gates[0][1], gates[-1][2], gates[-1][3])
+    mcon(drawing, pm_x, middle(centre)[1], horizontal=False)
 
     # MIDDLE NODE
     wide_gate = wide.gates[0]
-    rect(cell, MET1, pm_x - WIRE / 2, middle(centre)[1], pm_x + WIRE / 2, wide_gate[3])
-    rect(cell, MET1, pm_x - WIRE / 2, wide_gate[1], wide_gate[2], wide_gate[3])
+    drawing.rect(MET1, pm_x - WIRE / 2, middle(centre)[1], pm_x + WIRE / 2, wide_gate[3])
+    drawing.rect(MET1, pm_x - WIRE / 2, wide_gate[1], wide_gate[2], wide_gate[3])
 
     # GATE NODE
     narrow_source = narrow.strips[0]
     pg_x = middle(narrow_source)[0]
-    rect(cell, MET1, pg_x - WIRE / 2, gates[0][1], pg_x + WIRE / 2, narrow_source[3])
+    drawing.rect(MET1, pg_x - WIRE / 2, stack.gates[0][1], pg_x + WIRE / 2, narrow_source[3])
     sink_drain = max(sink.strips, key=lambda b: b[1])
-    rect(cell, MET1, pg_x - WIRE / 2, sink_drain[1], sink_drain[2], sink_drain[3])
+    drawing.rect(MET1, pg_x - WIRE / 2, sink_drain[1], sink_drain[2], sink_drain[3])
     ring_y = max(narrow.ring[1], wide.ring[1]) + 0.085
     wide_source = wide.strips[0]
-    rect(cell, MET1, pg_x - WIRE / 2, ring_y - WIRE / 2, wide_source[2], ring_y + WIRE / 2)
-    rect(cell, MET1, wide_source[0], ring_y - WIRE / 2, wide_source[2], wide_source[3])
-    mcon(cell, pg_x, narrow.ring[1] + 0.085, horizontal=False)
-    mcon(cell, middle(wide_source)[0], wide.ring[1] + 0.085, horizontal=False)
+    drawing.rect(MET1, pg_x - WIRE / 2, ring_y - WIRE / 2, wide_source[2], ring_y + WIRE / 2)
+    drawing.rect(MET1, wide_source[0], ring_y - WIRE / 2, wide_source[2], wide_source[3])
+    mcon(drawing, pg_x, narrow.ring[1] + 0.085, horizontal=False)
+    mcon(drawing, middle(wide_source)[0], wide.ring[1] + 0.085, horizontal=False)
 
     # FOLLOWER DRAIN
     limit_drain = min(limit.strips, key=lambda b: b[0])
     pd_y = middle(limit_drain)[1]
-    rect(cell, MET1, wide_drain[0], pd_y - WIRE / 2, limit_drain[2], pd_y + WIRE / 2)
+    drawing.rect(MET1, wide_drain[0], pd_y - WIRE / 2, limit_drain[2], pd_y + WIRE / 2)
 
     # SUPPLY
     limit_source = max(limit.strips, key=lambda b: b[0])
-    rect(cell, MET1, limit_source[0], limit_source[1], limit_source[2], rails["vdd"] + 0.16)
-    mcon(cell, middle(limit_source)[0], limit.ring[3] - 0.085, horizontal=False)
-    via1(cell, middle(limit_source)[0], rails["vdd"])
-    via1(cell, middle(narrow_drain)[0], rails["vdd"])
-    via1(cell, middle(limit_gate)[0], rails["vbp"])
+    drawing.rect(MET1, limit_source[0], limit_source[1], limit_source[2], rails["vdd"] + 0.16)
+    mcon(drawing, middle(limit_source)[0], limit.ring[3] - 0.085, horizontal=False)
+    via1(drawing, middle(limit_source)[0], rails["vdd"])
+    via1(drawing, middle(narrow_drain)[0], rails["vdd"])
+    via1(drawing, middle(limit_gate)[0], rails["vbp"])
 
     # SINKS
     sink_source = min(sink.strips, key=lambda b: b[1])
     sx = middle(sink_source)[0]
-    rect(cell, MET1, sink_source[0], TRACK_Y["vss"] - 0.16, sink_source[2], sink_source[3])
-    mcon(cell, sx, sink.ring[1] + 0.085)
-    via1(cell, sx, TRACK_Y["vss"])
+    drawing.rect(MET1, sink_source[0], TRACK_Y["vss"] - 0.16, sink_source[2], sink_source[3])
+    mcon(drawing, sx, sink.ring[1] + 0.085)
+    via1(drawing, sx, TRACK_Y["vss"])
     lower, upper = sorted(sink.gates, key=lambda b: b[1])
-    rect(cell, MET1, lower[0], lower[1], lower[2], upper[3])
-    via1(cell, middle(upper)[0], rails["vbn"])
+    drawing.rect(MET1, lower[0], lower[1], lower[2], upper[3])
+    via1(drawing, middle(upper)[0], rails["vbn"])
+
+    return stack, rails, height
+
+
+def pair_cell(devices):
+    drawing = Drawing(gdstk.Cell(f"{TOP}_pair"))
+    stack, rails, height = draw_pair(drawing, devices)
+
+    # RAILS
+    for y in rails.values():
+        drawing.rect(MET2, 0, y - RAIL / 2, WIDTH, y + RAIL / 2)
+
+    # STACK OUTER STRIPS
+    # Both run down into the track band, where the array joins them.
+    left, _, right = stack.strips
+    for strip in (left, right):
+        drawing.rect(MET1, strip[0], TRACK_Y["P"] - 0.2, strip[2], strip[3])
+    gates = stack.gates
+    drawing.rect(MET1, gates[0][0], gates[0][1], gates[-1][2], gates[-1][3])
 
     geometry = {
         "height": height,
@@ -300,26 +243,26 @@ def pair_cell(devices):
         "right": middle(right)[0],
         "rails": rails,
     }
-    return cell, geometry
+    return drawing.cell, geometry
 
 
 # DUMMY CELL
 # A stack device at each row end, every terminal and its well on vss, so the
 # outer pairs see the same neighbours as the inner ones.
 def dummy_cell(devices):
-    cell = gdstk.Cell(f"{TOP}_dummy")
+    drawing = Drawing(gdstk.Cell(f"{TOP}_dummy"))
     stack = place_stack(devices)
-    cell.add(stack.reference)
-    rect(cell, MET2, 0, TRACK_Y["vss"] - RAIL / 2, DUMMY_WIDTH, TRACK_Y["vss"] + RAIL / 2)
+    drawing.cell.add(stack.reference)
+    drawing.rect(MET2, 0, TRACK_Y["vss"] - RAIL / 2, DUMMY_WIDTH, TRACK_Y["vss"] + RAIL / 2)
     left = stack.strips[0]
     for strip in stack.strips:
-        rect(cell, MET1, strip[0], TRACK_Y["vss"] - 0.16, strip[2], strip[3])
-        via1(cell, middle(strip)[0], TRACK_Y["vss"])
-    mcon(cell, middle(stack.strips[1])[0], stack.ring[1] + 0.085)
+        drawing.rect(MET1, strip[0], TRACK_Y["vss"] - 0.16, strip[2], strip[3])
+        via1(drawing, middle(strip)[0], TRACK_Y["vss"])
+    mcon(drawing, middle(stack.strips[1])[0], stack.ring[1] + 0.085)
     gates = stack.gates
-    rect(cell, MET1, left[0], gates[0][1], gates[-1][2], gates[-1][3])
-    rect(cell, MET1, left[0], left[3], left[2], gates[0][1])
-    return cell
+    drawing.rect(MET1, left[0], gates[0][1], gates[-1][2], gates[-1][3])
+    drawing.rect(MET1, left[0], left[3], left[2], gates[0][1])
+    return drawing.cell
 
 
 # ARRAY
@@ -334,11 +277,12 @@ def chains():
 
 
 def build(path):
-    devices = generate_devices()
+    devices = generate_devices(TOP, DEVICES, keep_boundary=True)
     pair, geometry = pair_cell(devices)
     dummy = dummy_cell(devices)
     height = geometry["height"]
     top = gdstk.Cell(TOP)
+    drawing = Drawing(top)
 
     # row 0 is mirrored, so rows 0 and 1 face with their track bands and
     # rows 1 and 2 share one deep n-well
@@ -368,9 +312,9 @@ def build(path):
 
     def track(row, stack, x0, x1, vias):
         y = row_y(row, TRACK_Y[stack])
-        rect(top, MET2, x0, y - RAIL / 2, x1, y + RAIL / 2)
+        drawing.rect(MET2, x0, y - RAIL / 2, x1, y + RAIL / 2)
         for x in vias:
-            via1(top, x, y)
+            via1(drawing, x, y)
 
     # SERIES STACKS
     ports = {}
@@ -398,9 +342,9 @@ def build(path):
             track(row, stack, out_x, x, [out_x])
             track(next_row, stack, x, in_x, [in_x])
             y0, y1 = row_y(row, TRACK_Y[stack]), row_y(next_row, TRACK_Y[stack])
-            rect(top, MET3, x - 0.25, min(y0, y1) - 0.25, x + 0.25, max(y0, y1) + 0.25)
-            via2(top, x, y0)
-            via2(top, x, y1)
+            drawing.rect(MET3, x - 0.25, min(y0, y1) - 0.25, x + 0.25, max(y0, y1) + 0.25)
+            via2(drawing, x, y0)
+            via2(drawing, x, y1)
         _, last_out = pins(len(order) - 1)
         last_row = order[-1][0]
         track(last_row, stack, port_x, last_out, [last_out])
@@ -410,14 +354,14 @@ def build(path):
     for name, x in strap_x.items():
         ys = [row_y(row, geometry["rails"][name]) for row in range(ROWS)]
         for y in ys:
-            rect(top, MET2, array_right, y - RAIL / 2, x, y + RAIL / 2)
-            via2(top, x, y)
-        rect(top, MET3, x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
-        label(top, MET3, name, x, (min(ys) + max(ys)) / 2, 0.5, 0.5)
+            drawing.rect(MET2, array_right, y - RAIL / 2, x, y + RAIL / 2)
+            via2(drawing, x, y)
+        drawing.rect(MET3, x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
+        drawing.pin(MET3, name, x, (min(ys) + max(ys)) / 2, 0.5, 0.5)
 
     # PORTS
     for name, (x, y) in ports.items():
-        label(top, MET2, name, x + 0.2, y, 0.4, RAIL)
+        drawing.pin(MET2, name, x + 0.2, y, 0.4, RAIL)
 
     library = gdstk.Library(TOP, unit=1e-6, precision=5e-9)
     library.add(top, *top.dependencies(True))

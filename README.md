@@ -160,7 +160,7 @@ block-level budgets of the plan that are still missed.
 | benches/ | sign-off decks, their post script and the measurement library; blocks/ holds the block decks |
 | rtl/, tb/, flow/ | sequencer, its benches and its flow script |
 | sizing/ | model header, gm/ID and delay sweeps, sizing scripts |
-| layout/ | one gdstk script a drawn block, and the core picture |
+| layout/ | one gdstk script a drawn block, the layers and helpers they share (sky130_layout.py), and the core picture |
 | model/ | behavioural model, its parameter extraction and its bench |
 | signoff/ | sign-off configurations (the channel and the four drawn blocks), the copied limits, pending, studies/ outside CI |
 | doc/ | design review, datasheet, failure notes |
