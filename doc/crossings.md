@@ -1,9 +1,10 @@
 # Crossings outside the sign-off corners
 
 We ran the channel benches and the block decks once at crossings that the
-specification's ranges allow, outside CI, after the stack change of the
-pseudo-resistor. Every figure is from the schematic. No row was missed, so no
-crossing was added to the sign-off configuration.
+specification's ranges allow, outside CI. The first two tables were made on
+the schematic after the stack change of the pseudo-resistor. The offset, fn and
+thd benches were run later, with the servo core drawn, on its extraction. No
+row was missed, so no crossing was added to the sign-off configuration.
 
 ## Channel benches
 
@@ -20,7 +21,25 @@ Run with `signoff sim signoff/putbackservo.toml BENCH --corner C --at X` on
 | startup, codes 0 and 4 (µs) | 94 | 81 | 100 | ≤ 1000 |
 | stab, main / CM / integrator / integrator CM (deg) | 75 / 65 / 86 / 95 | 79 / 71 / 86 / 94 | 88 / 80 / 87 / 93 | ≥ 50 / 45 / 45 / 45 |
 
-The offset, fn and thd benches were not run at these crossings.
+## Offset, main function and THD on the extracted servo
+
+Run with `make crossings` on 2026-12-23 between 02:10 and 02:53 UTC. The four
+servo blocks (pbs_integrator, pbs_pseudores, pbs_replica, pbs_injector) were
+simulated from their extracted layouts with coupling capacitance, and the bias,
+gain network and OTA from their schematics. The offset bench ran its 30
+fixed-seed mismatch samples at each crossing.
+
+| Bench | ff_hot at 1.62 V | ff_hot at −40 C | ss_cold at 1.98 V | Limit |
+|---|---|---|---|---|
+| offset, \|mean\| + 3σ (mV) | 8.90 | 8.57 | 8.53 | ≤ 20 |
+| offset, σ over 30 samples (mV) | 2.84 | 2.80 | 2.79 | |
+| fn, tone gain error at 36 dB (dB) | 0.091 | 0.001 | 0.007 | ≤ 0.5 |
+| fn, output DC after start-up (mV) | −0.28 | 0.06 | 0.06 | ±20 |
+| fn, supply current (µA) | 411 | 417 | 418 | ≤ 1100 |
+| thd (dBc) | −80.1 | −74.5 | −78.3 | ≤ −60 |
+
+The low supply at ff_hot costs nothing that these benches see. THD is worst
+at ff_hot and −40 C, −74.5 dBc, still 14.5 dB inside its limit.
 
 ## Passives against transistors
 
