@@ -111,9 +111,13 @@ xvu vbp fastb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * CURRENT COMPARISON
 * The mode current minus the replica current is integrated on vbo, so the
 * loop has no gain error. The capacitor keeps vbo the dominant pole, below
-* the follower pole at picoampere follower currents.
+* the follower pole at picoampere follower currents. In fast mode at ff_hot
+* the narrow follower alone drives the pair's gate with 0.44 nA, and its pole
+* (about 40 kHz with the drawn wiring) falls below the loop's 50 kHz crossing,
+* so the resistor in series with the capacitor puts a zero at about 43 kHz.
 xdx drn drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdy vbo drn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcf vbo vss sky130_fd_pr__cap_mim_m3_1 w=38 l=40 $ 3 pF
+xrz vbo vcf vss sky130_fd_pr__res_high_po w=0.35 l=1320 $ 1.24 Mohm, a higher zero loses phase to the vbn wiring
+xcf vcf vss sky130_fd_pr__cap_mim_m3_1 w=38 l=40 $ 3 pF
 
 .ends pbs_replica

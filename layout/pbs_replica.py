@@ -26,6 +26,7 @@ DEVICES = {
     "divider": ("nfet_01v8", dict(w=1, l=4, nf=9)),
     "compare": ("nfet_01v8", dict(w=1, l=4, nf=4)),
     "resistor": ("res_high_po_0p35", dict(l=40, nx=20, snake=1)),
+    "zero": ("res_high_po_0p35", dict(l=40, nx=33, snake=1)),
     "cap": ("cap_mim_m3_1", dict(w=38, l=40)),
 }
 
@@ -237,14 +238,14 @@ class Resistor:
 
 # FLOORPLAN
 # The PMOS mirror row sits above a channel of met3 tracks, the replica pair,
-# the other transistors, the divider and the capacitor below it. The pair is
-# at the left edge, where the stacks will be.
+# the other transistors, the divider, the zero resistor and the capacitor
+# below it. The pair is at the left edge, where the stacks will be.
 # The upper rows' tracks come first. Nets of both rows have a second track
 # below them, so that no stub of one row crosses a stub of the other.
 SHARED = ["vdd", "vbm", "pf", "sa", "sb", "sc", "vbo"]
 TRACKS = (SHARED + [net + LOWER for net in SHARED]
           + ["ib", "nb1", "fast", "fastb", "step1", "step1b", "step2", "step2b", "step3", "step3b",
-             "vbp", "vbn", "mid", "drn", "vss"])
+             "vbp", "vbn", "mid", "drn", "vcf", "vss"])
 PORTS = ["vdd", "vss", "ib", "fast", "step1", "step2", "step3", "vbo", "vbn", "vbp"]
 GAP = 1.0
 GROUP_GAP = 2.5
@@ -347,13 +348,18 @@ def build(path):
     upper = Resistor(cells["resistor"], x, row_bottom_top, ["vdd", "mid"], "vss")
     x += upper.width + GAP
     lower = Resistor(cells["resistor"], x, row_bottom_top, ["mid", "vss"], "vss")
-    x += lower.width + GROUP_GAP
+    x += lower.width + GAP
     for resistor in (upper, lower):
         resistor.draw(drawing, channel)
 
+    # ZERO RESISTOR
+    zero = Resistor(cells["zero"], x, row_bottom_top, ["vbo", "vcf"], "vss")
+    x += zero.width + GROUP_GAP
+    zero.draw(drawing, channel)
+
     # CAPACITOR
     # The bottom plate runs up on met3 to the vss track just above it, the top
-    # plate on met4 to the vbo track.
+    # plate on met4 to the vcf track.
     cap = cells["cap"]
     (cx0, cy0), (cx1, cy1) = cap.bounding_box()
     origin = (snap(x - cx0), snap(row_bottom_top - cy1))
@@ -366,7 +372,7 @@ def build(path):
     drawing.rect(MET3, bottom_x, row_bottom_top - 1.0, bottom_x + 4.0, vss_y + 0.2, "vss")
     channel.reach["vss"].append(bottom_x + 2.0)
     trunk_x = (plate[0] + plate[2]) / 2 + 6.0
-    channel.trunk("vbo", trunk_x, plate[3] - 1.0)
+    channel.trunk("vcf", trunk_x, plate[3] - 1.0)
 
     channel.draw()
 

@@ -73,19 +73,23 @@ a 3 pF MIM capacitor at `vbo`. That node is now a port of its own, and
 pbs_channel ties it to `vbn`, which drives the follower sinks of the replica
 and of both stacks. The stab bench opens the loop between the two ports and
 prints its phase margin in every mode (stability_replica, at least 45° at
-every corner). At tt it is 82 to 90°.
+every corner). A 1.24 MΩ resistor in series with the capacitor was added after
+the loop showed 27° in fast mode at ff_hot
+(doc/failures/replica-loop-fast-mode-ff-hot.md).
 
 ## Benches and rows
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
-| tone_settling | settle, with a 5 mV peak 10 kHz tone, both signs | tone_t_settle_us | ≤ 500 µs |
+| tone_settling | tone, with a 5 mV peak 10 kHz tone, both signs and two phases | tone_t_settle_us | ≤ 500 µs |
 | stability_replica | stab, replica loop in slow, fast and each exit step | pm_rep_deg | ≥ 45° |
 
-The settle bench runs each polarity twice, without and with the tone, from the
-same final value (.op at code 4 in slow mode). With the tone, the differential
-output is averaged over one tone period centred on each time point before the
-50 mV band is applied.
+The settle bench runs each polarity without the tone. The tone bench shares its
+circuit (benches/gain_change.inc) and runs one sign and one tone phase a run,
+so the four cases of each corner run side by side. Both take the final value
+from an .op at code 4 in slow mode. With the tone, the differential output is
+averaged over one tone period centred on each time point before the 50 mV band
+is applied.
 
 ## Results on transistors
 
