@@ -63,7 +63,7 @@ model-records: all
 # Mismatch of the slow corner at typical and of the tone case at ss_hot.
 mismatch: all
 	signoff sim signoff/studies/mismatch.toml hp --corner tt --out $(BUILD)/study/hp_mismatch
-	signoff sim signoff/studies/mismatch.toml settle --corner ss_hot --samples 10 --out $(BUILD)/study/tone_mismatch
+	signoff sim signoff/studies/mismatch.toml tone --corner ss_hot --samples 10 --out $(BUILD)/study/tone_mismatch
 
 # Offset, main function and THD where the specification's ranges cross.
 crossings: all

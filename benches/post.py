@@ -54,14 +54,15 @@ def noise():
 def settle():
     for polarity in ("1", "-1"):
         final = data(f"settle_final{polarity}.dat")["final"][0]
-        record = data(f"settle{polarity}_0.dat")
-        settled = measure.settling_time(scale(record), record["vd"], TIME_CHANGE, final, TOL_SETTLE)
-        show("t_settle_us", settled * 1e6)
-        for phase in (1, 2):
-            record = data(f"settle{polarity}_{phase}.dat")
-            time, average = measure.period_average(scale(record), record["vd"], 1 / FREQ_TONE)
-            settled = measure.settling_time(time, average, TIME_CHANGE, final, TOL_SETTLE)
-            show("tone_t_settle_us", settled * 1e6)
+        record = data(f"settle{polarity}.dat")
+        show("t_settle_us", measure.settling_time(scale(record), record["vd"], TIME_CHANGE, final, TOL_SETTLE) * 1e6)
+
+
+def tone():
+    final = data("tone_final.dat")["final"][0]
+    record = data("tone.dat")
+    time, average = measure.period_average(scale(record), record["vd"], 1 / FREQ_TONE)
+    show("tone_t_settle_us", measure.settling_time(time, average, TIME_CHANGE, final, TOL_SETTLE) * 1e6)
 
 
 def startup():
@@ -115,7 +116,7 @@ def stab():
         show("pm_rep_deg", loop(f"stab_rep{mode}"))
 
 
-BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, startup=startup, fn=fn, thd=thd, stab=stab)
+BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, tone=tone, startup=startup, fn=fn, thd=thd, stab=stab)
 
 
 def main():
