@@ -7,7 +7,10 @@ that was worked through by hand, the fix that went into the plan, and the
 bench or run of this project that now covers it. A second reading of the plan
 added DR-11. Findings are numbered as in the review. Channel figures in the
 last column come from the sign-off run of 2026-12-22 23:27 UTC and block
-figures from the named block decks, all on the schematic.
+figures from the named block decks, all on the schematic, unless a row names
+another run. Rows DR-12 to DR-15 quote the ``.ci/run`` of dbac14c
+(2026-12-23, 04:51 to 05:33 UTC), in which the servo core was simulated from
+its extracted layout and the bias, gain network and OTA from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -128,14 +131,15 @@ figures from the named block decks, all on the schematic.
      - Three exit steps of 16 clocks after fast mode, each lowering the
        corner about three times, and count 32 in the benches. Described in
        doc/exit_steps.md.
-     - settle bench, tone_settling row (two tone phases, each sign), every
-       corner, and the planted fault exit_steps_skipped, which it catches
-       (1611 µs at tt). 92 to 275 µs at tt and ss_hot on the schematic.
+     - tone bench, tone_settling row (two tone phases, each sign), every
+       corner, 91 to 285 µs. The planted fault exit_steps_skipped is caught by the logic
+       bench in CI and by tone_settling with ``--release`` (1611 µs at tt in
+       the settle bench before the tone case had a bench of its own).
    * - DR-13
      - Row d) ran its mismatch samples at typical only.
      - margin of d
      - The same 30 fixed-seed samples at ss_cold, ss_hot and ff_hot.
-     - offset bench, offset_corners row
+     - offset bench, offset_corners row, 10.2 mV worst (ss_hot)
    * - DR-14
      - The replica's bias loop had no stability figure, and it now changes
        its current five ways.
@@ -143,7 +147,9 @@ figures from the named block decks, all on the schematic.
      - The loop is opened between the replica's vbo and vbn ports, which
        pbs_channel ties together.
      - stab bench, stability_replica row, slow, fast and each exit step,
-       every corner (82 to 90° at tt, 84 to 90° at ss_cold, schematic)
+       every corner. It found 27° in fast mode at ff_hot, which a resistor in
+       series with the loop capacitor raised to 55.8° (80° or more elsewhere)
+       (doc/failures/replica-loop-fast-mode-ff-hot.md).
    * - DR-15
      - The followers' isolated p-wells leak into their gate nodes, and no
        netlist holds those junctions.
@@ -190,7 +196,7 @@ now covers them:
      - coverage of tone_settling
      - Two tone phases 90° apart for each sign, and a planted fault that
        skips the exit steps.
-     - settle bench; exit_steps_skipped read 369 µs at one phase and
+     - tone bench; exit_steps_skipped read 369 µs at one phase and
        1611 µs at the other at tt
    * - DR-18
      - The replica loop's time constant is 36 to 47 µs in exit step 3 and
@@ -198,7 +204,7 @@ now covers them:
      - model fidelity
      - The transistor benches include the lag. The model's time-varying
        servo does not yet.
-     - settle bench on transistors; the model's lag stays with the model's
+     - tone bench on transistors; the model's lag stays with the model's
        remaining work
    * - DR-19
      - pbs_channel ties vbo to vbn, so a deck around it cannot open the
@@ -219,12 +225,17 @@ now covers them:
 Changes after the review
 ------------------------
 
-Two departures from the reviewed plan have not had a review of their own yet.
+Three departures from the reviewed plan have not had a review of their own yet.
 
 - The pseudo-resistor followers have their bodies tied to the gate node they
   drive, so each pair's followers need an isolated p-well in deep n-well. Each
   pair has a wide follower for slow mode and a narrow one for fast mode. This
   was needed to meet the 15 nA rail current of DR-3.
 - The fast resistance is 9 to 15 Mohm instead of about 30 Mohm, so the fast
-  corner is higher than the planned 5 kHz. The settling row gains from it, and
-  the step of the known limitation grows (fn output DC up to −5.6 mV).
+  corner is higher than the planned 5 kHz. The settling row gains from it. The
+  larger step that it left at the end of fast mode with a tone present is
+  removed by the exit steps (DR-12).
+- The replica's loop capacitor has a 1.24 Mohm resistor in series, which puts
+  a zero under the fast-mode crossing at ff_hot. The dominant pole stays at
+  the capacitor. With it, the tone bench gave 91 to 212 µs at tt (servo core
+  extracted, `signoff sim` at 04:40 UTC on 2026-12-23).

@@ -77,40 +77,48 @@ reasoning and the model's comparison of schedules.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` of 2026-12-22 23:27 to 23:33 UTC, on the schematic
-(no block is drawn or extracted yet). The corner is tt, 1.8 V, 27 C, with 40 mV
-of input DC. doc/datasheet.rst gives every corner.
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of dbac14c on
+2026-12-23 between 04:55 and 05:33 UTC. The servo core (pbs_integrator,
+pbs_pseudores, pbs_replica, pbs_injector) was simulated from its extracted
+layout with coupling capacitance, and the bias, gain network and OTA from their
+schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
+doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt |
 |---|---|---|
-| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.095 dB |
-| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 594 kHz |
-| c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 137.4 to 140.8 Hz |
-| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 8.1 mV |
-| e) Settling after a 12 to 36 dB change, either sign | ≤ 500 µs | 67 µs |
-| f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.1 µVrms |
+| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.046 dB |
+| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 575 kHz |
+| c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.9 to 137.4 Hz |
+| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 10.0 mV |
+| e) Settling after a 12 to 36 dB change, either sign | ≤ 500 µs | 69 µs |
+| e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 212 µs |
+| f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
 | g) Supply current | ≤ 1.1 mA | 413 µA |
-| Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.049 dB |
-| Output DC from power-up with the tone on | ±20 mV | −2.2 mV |
+| Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.0001 dB |
+| Output DC from power-up with the tone on | ±20 mV | 0.02 mV |
 | Phase margin, main loop, worst code | ≥ 50° | 81° |
 | Phase margin, main common-mode loop | ≥ 45° | 74° |
-| Phase margin, integrator loop, worst mode | ≥ 45° | 86° |
-| Phase margin, integrator common-mode loop | ≥ 45° | 93° |
-| Start-up from a 10 µs ramp, codes 0 and 4 | ≤ 1000 µs | 96 µs |
-| Model against schematic, slow corner, worst code | ≤ 15 % | 1.7 % |
-| THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −78.2 dBc |
+| Phase margin, integrator loop, worst mode | ≥ 45° | 83° |
+| Phase margin, integrator common-mode loop | ≥ 45° | 90° |
+| Phase margin, replica bias loop, worst mode (stability_replica) | ≥ 45° | 86° |
+| Start-up from a 10 µs ramp, codes 0 and 4 | ≤ 1000 µs | 95 µs |
+| Model against transistors, slow corner, worst code | ≤ 15 % | 2.8 % |
+| THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
 
+The worst corners are in the datasheet. The replica loop's margin is lowest in
+fast mode at ff_hot (55.8°), and the tone case is slowest at ss_hot (285 µs).
 The logic rows come from the same run: the self-checking bench compared 4643
 cycles with no failure, the Icarus reset test found no unknown output, and the
 stock flow routed pbs_ctrl on sky130hd with no violation, 3197 ns of setup slack
-at the slow corner and 0.162 ns of hold slack at the fast corner, both with a
+at the slow corner and 0.064 ns of hold slack at the fast corner, both with a
 5 % derate.
 
 ![Differential output from power-up at tt](doc/fn_tt.png)
 
-The plot is the fn bench's record from that run (schematic), drawn by
-benches/plot_fn.py. The servo removes the 2.56 V that 40 mV would give at
-36 dB within a few hundred microseconds of power-up, and the 10 kHz tone stays.
+The plot is the fn bench's record from that run, drawn by benches/plot_fn.py.
+The servo removes the 2.56 V that 40 mV would give at 36 dB within a few
+hundred microseconds of power-up, the exit steps leave no visible step, and the
+10 kHz tone stays.
 
 ## Set-up and use
 
@@ -144,7 +152,10 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 corners of the specification, with the servo core extracted from its layout,
 holds each figure to the locked limits and to the project's own rows
 (tone_settling, offset_corners, stability_replica), and plants the faults of
-tests/faults/ in copies. Each drawn block has a configuration of its own
+tests/faults/ in copies. The skipped exit steps are planted twice: the logic
+bench catches them in every run, and the tone rows catch them only under
+`--release`, because rerunning the tone bench at every corner, sign and phase
+takes longer than the rest of CI. Each drawn block has a configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is

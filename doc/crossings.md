@@ -23,7 +23,8 @@ Run with `signoff sim signoff/putbackservo.toml BENCH --corner C --at X` on
 
 ## Offset, main function and THD on the extracted servo
 
-Run with `make crossings` on 2026-12-23 between 02:10 and 02:53 UTC. The four
+Run with `make crossings` on 2026-12-23 between 02:10 and 02:53 UTC, before
+the resistor in series with the replica's loop capacitor was added. The four
 servo blocks (pbs_integrator, pbs_pseudores, pbs_replica, pbs_injector) were
 simulated from their extracted layouts with coupling capacitance, and the bias,
 gain network and OTA from their schematics. The offset bench ran its 30

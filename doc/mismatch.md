@@ -13,7 +13,8 @@ schematics.
 
 The slow-mode corner is set by the replica's copy of one stack pair, so every
 mismatch between the replica and the two stacks moves it. The hp bench ran its
-five codes on 30 samples at tt (2026-12-23, 03:07 to 03:13 UTC).
+five codes on 30 samples at tt (2026-12-23, 03:07 to 03:13 UTC), before the
+replica's zero resistor, which does not move the operating point.
 
 | Case | Lowest (Hz) | Highest (Hz) | σ (Hz) |
 |---|---|---|---|
@@ -28,9 +29,12 @@ difference between the replica and the stack devices.
 
 ## tone_settling at ss_hot
 
-ss_hot is the slowest corner of the tone case. The settle bench ran its two
-signs and two tone phases on 10 samples at ss_hot (2026-12-23, 02:11 to 03:22
-UTC).
+ss_hot is the slowest corner of the tone case. The settle bench, which then
+held the tone case too, ran its two signs and two tone phases on 10 samples at
+ss_hot (2026-12-23, 02:11 to 03:22 UTC). This run came before the resistor in
+series with the replica's loop capacitor (doc/failures/replica-loop-fast-mode-ff-hot.md),
+which changes the replica loop's response above 40 kHz only. It has not been
+rerun since.
 
 | Case | t_settle (µs) | tone_t_settle (µs) |
 |---|---|---|
