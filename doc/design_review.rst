@@ -98,8 +98,9 @@ its extracted layout and the bias, gain network and OTA from their schematics.
        short record reads it as a DC error.
      - blocks function_dc on a short record
      - fn runs 6 ms with the tone on from power-up and measures the last
-       1 ms. The step is listed as a known limitation.
-     - fn bench (function_dc, function_typical_dc), −5.6 mV worst
+       1 ms. The exit steps of DR-12 later removed the step itself.
+     - fn bench (function_dc, function_typical_dc), −5.6 mV worst before the
+       exit steps, −0.42 mV in the run of dbac14c
    * - DR-10
      - Undegenerated injector current sources give about 17 nV/√Hz at the
        input, and their flicker noise was not evaluated.
