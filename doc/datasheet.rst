@@ -270,8 +270,9 @@ Model records
 -------------
 
 ``make model-records`` runs the model with the block parameters of each corner
-over 50 ms in slow mode after a 40 mV input step. In the run of 2026-12-22
-23:35 UTC the output came within 50 mV after 4.5 ms at tt, 4.1 ms at ss_cold,
-5.7 ms at ss_hot and 4.6 ms at ff_hot at 36 dB, and after 1.3 to 1.7 ms at
-12 dB. These are model figures. On the channel the sequencer's fast mode
-shortens the same recovery to the settling row above.
+over 50 ms in slow mode after a 40 mV input step. The block parameters come
+from block decks on the schematic. In the run of 2026-12-23 05:34 UTC the
+output came within 50 mV after 4.6 ms at tt, 4.4 ms at ss_cold, 5.9 ms at
+ss_hot and 4.8 ms at ff_hot at 36 dB, and after 1.3 to 1.7 ms at 12 dB. These
+are model figures. On the channel the sequencer's fast mode shortens the same
+recovery to the settling row above.
