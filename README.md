@@ -160,8 +160,10 @@ takes longer than the rest of CI. Each drawn block has a configuration of its ow
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is
 signed off. What is not built yet or not met stands in signoff/pending, which
-the test command prints: the model's offset and noise equations, and the
-block-level budgets of the plan that are still missed.
+the test command prints: the model's offset and noise equations, the
+block-level budgets of the plan that are still missed, and the wall time of
+`.ci/run`, which is over its 30 minutes since the servo core is simulated from
+its extraction.
 
 ## Tree
 
