@@ -8,8 +8,9 @@ input offset. Every figure here comes from the sign-off run
 clone of dbac14c on 2026-12-23 between 04:55 and 05:33 UTC. The servo core
 (pbs_integrator, pbs_pseudores, pbs_replica and pbs_injector) was simulated
 from its extracted layout, with the coupling capacitance that Magic finds, and
-the bias, gain network and OTA from their schematics. signoff prints such rows
-as met on the schematic, because three of the channel's blocks are not drawn.
+the bias, gain network and OTA from their schematics. signoff's table calls
+these rows met on the schematic, while each run's netlists folder holds the
+four blocks as extracted by Magic and the other three as schematics.
 The model figures are the model bench's, from block simulations at the same
 corner.
 
