@@ -13,7 +13,8 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * SEQUENCER PINS
-* Count 32 (00100000), reset released at 10 us, gain code 0 then 4.
+* Count 32 (00100000), reset released at 10 us, gain code 0 then 4 at tchange.
+.param tchange=450u
 vclk clk 0 pulse(0 {vdd} 2u 5n 5n 1.995u 4u)
 vrst rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
 vg0 g0 0 0

@@ -3,7 +3,6 @@ settling after a gain change from 12 to 36 dB under sequencer control, 40 mV inp
 .include $ROOT/benches/gain_change.inc
 
 .param polarity=1 tone=0 phase=0
-.param tchange=450u
 
 .control
 set num_threads=1

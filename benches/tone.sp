@@ -3,7 +3,6 @@ settling of the output averaged over each tone period after a gain change from 1
 .include $ROOT/benches/gain_change.inc
 
 .param polarity=1 tone=1 phase=0
-.param tchange=450u
 
 .control
 set num_threads=1
