@@ -23,16 +23,19 @@ wiring to the stacks, so it cannot grow without limit. We swept it at block
 level with the extracted replica and stacks (loop broken between vbo and vbn),
 then ran the channel's stab bench on each design:
 
-| Design | Resistor | Worst phase margin | Where it was found |
+| Design | Resistor | Worst phase margin | Run |
 |---|---|---|---|
-| first | none | 27.3° (ff_hot, fast mode) | channel stab bench, extracted |
-| second | 750 kΩ (zero at 71 kHz) | 47.9° (ff_hot, fast mode) | channel stab bench, extracted |
-| third | 1.24 MΩ (zero at 43 kHz) | 55.8° (ff_hot, fast mode) | channel stab bench, extracted |
+| first | none | 27.3° (ff_hot, fast mode) | clean-clone sign-off of e0d1a46, extracted |
+| second | 750 kΩ (zero at 71 kHz) | 47.9° (ff_hot, fast mode) | `signoff sim stab --corner ff_hot` at 04:30 UTC, extracted |
+| third | 1.24 MΩ (zero at 43 kHz) | 55.8° (ff_hot, fast mode) | `signoff sim stab` at four corners, finished 04:38 UTC, extracted |
 
-The block sweep found 1.6 MΩ better at ff_hot but worse at tt (60°), where the
-fast-mode crossing moves above 800 kHz and meets the vbn pole. With 1.24 MΩ
-the stab bench gave 55.8 to 102.6° at ff_hot, 85.9 to 105.0° at tt, 87.6 to
-125.9° at ss_cold and 80.5 to 107.9° at ss_hot (`signoff sim stab`, servo core
-extracted, 2026-12-23 04:35 UTC). The block sweep gave a gain margin of at
-least 12 dB in every mode and corner. The resistor is a 0.35 µm high-resistance
-poly snake of 33 segments, drawn beside the divider.
+The third design gave the same 55.8° in the clean-clone sign-off of dbac14c.
+
+The block sweep (sizing/runblock.py on the extracted netlists, between the
+second and third runs) found 1.6 MΩ better at ff_hot but worse at tt (60°),
+where the fast-mode crossing moves above 800 kHz and meets the vbn pole. With
+1.24 MΩ the stab bench gave 55.8 to 102.6° at ff_hot, 85.9 to 105.0° at tt,
+87.6 to 125.9° at ss_cold and 80.5 to 107.9° at ss_hot (`signoff sim stab`,
+servo core extracted, 2026-12-23, finished 04:38 UTC). The block sweep gave a
+gain margin of at least 12 dB in every mode and corner. The resistor is a
+0.35 µm high-resistance poly snake of 33 segments, drawn beside the divider.
