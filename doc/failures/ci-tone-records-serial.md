@@ -23,4 +23,5 @@ in benches/gain_change.inc. The planted skipped exit is caught by the logic
 bench in every run, and by the tone row only with `--release`. The clean-clone
 run of dbac14c then passed in 2502 s (41.7 min), still over the 30 minutes
 that CI aims at: the spec check used 291 CPU-minutes, of which the tone bench
-took 119 and fn 59. This stays open in signoff/pending.
+took 119 and fn 59. The run of ffd7457, with the same benches, took 2857 s
+(47.6 min). This stays open in signoff/pending.
