@@ -15,7 +15,6 @@ rsn srcn inn 100
 * SEQUENCER PINS
 * Count 32 (00100000), reset released at 10 us, gain code 0 then 4 at tchange.
 .param tchange=450u
-vclk clk 0 pulse(0 {vdd} 2u 5n 5n 1.995u 4u)
 vrst rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
 vg0 g0 0 0
 vg1 g1 0 0
@@ -30,8 +29,15 @@ vc6 c6 0 0
 vc7 c7 0 0
 
 * SEQUENCER
-abridge_in [c7 c6 c5 c4 c3 c2 c1 c0 g2 g1 g0 rst_n clk] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dg2 dg1 dg0 drst dclk] to_logic
+abridge_in [c7 c6 c5 c4 c3 c2 c1 c0 g2 g1 g0 rst_n] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dg2 dg1 dg0 drst] to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+* The 250 kHz clock, rising at 2 us and every 4 us after, is a digital source:
+* the logic is its only load, and an analog pulse's corners would cut the
+* solver's time step at every edge (four times the time points for the same
+* figures in a tone run at tt).
+vclk_cntl clk_cntl 0 0
+aclk clk_cntl dclk clock
+.model clock d_osc(cntl_array=[-1 1] freq_array=[250k 250k] duty_cycle=0.5 init_phase=0 rise_delay=5n fall_delay=5n)
 * The first node of each list is the top bit of the wrapper's vector.
 actrl [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dg2 dg1 dg0 drst dclk] [dstep3 dstep2 dstep1 dfast dsel4 dsel3 dsel2 dsel1 dsel0] ctrl
 .model ctrl d_cosim(simulation="$ROOT/build/cosim/pbs_ctrl_cosim.so" delay=1n)

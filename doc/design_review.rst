@@ -134,8 +134,9 @@ its extracted layout and the bias, gain network and OTA from their schematics.
        doc/exit_steps.md.
      - tone bench, tone_settling row (two tone phases, each sign), every
        corner, 91 to 285 µs. The planted fault exit_steps_skipped is caught by the logic
-       bench in CI and by tone_settling with ``--release`` (1611 µs at tt in
-       the settle bench before the tone case had a bench of its own).
+       bench and, as exit_steps_skipped_tone, by tone_settling in every run
+       (``signoff sim`` with the patch applied: 1702 µs at tt and 2216 µs at
+       ss_hot on the schematic).
    * - DR-13
      - Row d) ran its mismatch samples at typical only.
      - margin of d

@@ -152,18 +152,14 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 corners of the specification, with the servo core extracted from its layout,
 holds each figure to the locked limits and to the project's own rows
 (tone_settling, offset_corners, stability_replica), and plants the faults of
-tests/faults/ in copies. The skipped exit steps are planted twice: the logic
-bench catches them in every run, and the tone rows catch them only under
-`--release`, because rerunning the tone bench at every corner, sign and phase
-takes longer than the rest of CI. Each drawn block has a configuration of its own
+tests/faults/ in copies. The skipped exit steps are planted twice, once
+against the logic bench and once against the tone rows. Each drawn block has a configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is
 signed off. What is not built yet or not met stands in signoff/pending, which
-the test command prints: the model's offset and noise equations, the
-block-level budgets of the plan that are still missed, and the wall time of
-`.ci/run`, which is over its 30 minutes since the servo core is simulated from
-its extraction.
+the test command prints: the model's offset and noise equations and the
+block-level budgets of the plan that are still missed.
 
 ## Tree
 
