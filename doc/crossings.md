@@ -23,24 +23,28 @@ Run with `signoff sim signoff/putbackservo.toml BENCH --corner C --at X` on
 
 ## Offset, main function and THD on the extracted servo
 
-Run with `make crossings` on 2026-12-23 between 02:10 and 02:53 UTC, before
-the resistor in series with the replica's loop capacitor was added. The four
-servo blocks (pbs_integrator, pbs_pseudores, pbs_replica, pbs_injector) were
-simulated from their extracted layouts with coupling capacitance, and the bias,
-gain network and OTA from their schematics. The offset bench ran its 30
-fixed-seed mismatch samples at each crossing.
+Run with `make crossings` on 2026-12-23 between 07:52 and 08:00 UTC, on eeb6e16,
+with the resistor in series with the replica's loop capacitor and the digital
+sequencer clock. The four servo blocks (pbs_integrator, pbs_pseudores,
+pbs_replica, pbs_injector) were simulated from their extracted layouts with
+coupling capacitance, and the bias, gain network and OTA from their schematics.
+The offset bench ran its 30 fixed-seed mismatch samples at each crossing.
 
 | Bench | ff_hot at 1.62 V | ff_hot at −40 C | ss_cold at 1.98 V | Limit |
 |---|---|---|---|---|
-| offset, \|mean\| + 3σ (mV) | 8.90 | 8.57 | 8.53 | ≤ 20 |
-| offset, σ over 30 samples (mV) | 2.84 | 2.80 | 2.79 | |
-| fn, tone gain error at 36 dB (dB) | 0.091 | 0.001 | 0.007 | ≤ 0.5 |
-| fn, output DC after start-up (mV) | −0.28 | 0.06 | 0.06 | ±20 |
+| offset, \|mean\| + 3σ (mV) | 10.30 | 9.96 | 9.94 | ≤ 20 |
+| offset, σ over 30 samples (mV) | 3.07 | 3.04 | 3.03 | |
+| fn, tone gain error at 36 dB (dB) | 0.093 | 0.0001 | 0.005 | ≤ 0.5 |
+| fn, output DC after start-up (mV) | −0.30 | 0.10 | 0.09 | ±20 |
 | fn, supply current (µA) | 411 | 417 | 418 | ≤ 1100 |
-| thd (dBc) | −80.1 | −74.5 | −78.3 | ≤ −60 |
+| thd (dBc) | −80.1 | −74.4 | −78.2 | ≤ −60 |
 
 The low supply at ff_hot costs nothing that these benches see. THD is worst
-at ff_hot and −40 C, −74.5 dBc, still 14.5 dB inside its limit.
+at ff_hot and −40 C, −74.4 dBc, still 14.4 dB inside its limit. The earlier
+run (02:10 to 02:53 UTC, before the replica's resistor) gave offsets of 8.90,
+8.57 and 8.53 mV, with σ about 2.8 mV where it is now 3.0 mV. The resistor
+is one more device with a mismatch draw, which would give the same seeds'
+draws to other devices; we did not check that this is the cause. The other figures moved by less than 0.2 dB or 0.05 mV.
 
 ## Passives against transistors
 

@@ -29,17 +29,21 @@ difference between the replica and the stack devices.
 
 ## tone_settling at ss_hot
 
-ss_hot is the slowest corner of the tone case. The settle bench, which then
-held the tone case too, ran its two signs and two tone phases on 10 samples at
-ss_hot (2026-12-23, 02:11 to 03:22 UTC). This run came before the resistor in
-series with the replica's loop capacitor (doc/failures/replica-loop-fast-mode-ff-hot.md),
-which changes the replica loop's response above 40 kHz only. It has not been
-rerun since.
+ss_hot is the slowest corner of the tone case. The tone bench ran its two signs
+and two tone phases on 10 samples at ss_hot with `make mismatch` (2026-12-23,
+07:42 to 07:52 UTC), with the resistor in series with the replica's loop
+capacitor (doc/failures/replica-loop-fast-mode-ff-hot.md) and the digital
+sequencer clock. The settle bench's t_settle column, without the tone, comes
+from the earlier run (02:11 to 03:22 UTC), when the settle bench still held the
+tone case and the replica had no resistor; it has not been rerun since.
 
 | Case | t_settle (µs) | tone_t_settle (µs) |
 |---|---|---|
-| no mismatch | 82.6 | 102 to 291 |
-| 10 samples | 68.1 to 90.1 (σ 6.2) | 90.1 to 305 (σ 86.8) |
+| no mismatch | 82.6 | 101.9 to 284.6 |
+| 10 samples | 68.1 to 90.1 (σ 6.2) | 91.5 to 311.4 (σ 86.3 over 40 values) |
 
-The worst sample takes 305 µs against the 500 µs of tone_settling, 14 µs more
-than the worst case without mismatch.
+By sign and phase, the 10 samples give 231 to 311 µs (σ 22.2) and 232 to 304
+µs (σ 23.9) at phase 0, and 91 to 152 µs (σ 25.9) and 95 to 109 µs (σ 4.3) at
+phase 90, for the positive and negative sign. The worst sample takes 311 µs
+against the 500 µs of tone_settling, 27 µs more than the worst case without
+mismatch. The run before the resistor gave 90.1 to 305 µs.
