@@ -5,7 +5,9 @@ putbackservo is a fully differential, DC-coupled programmable-gain channel with
 five gains from 12 to 36 dB and an analog servo that removes up to 40 mV of
 input offset. Every figure here comes from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of dbac14c on 2026-12-23 between 04:55 and 05:33 UTC. The servo core
+clone of c878680 on 2026-12-23 between 08:05 and 08:34 UTC; the commits after
+it changed documents and the list of faults run without ``--release``, not
+circuits or benches. The servo core
 (pbs_integrator, pbs_pseudores, pbs_replica and pbs_injector) was simulated
 from its extracted layout, with the coupling capacitance that Magic finds, and
 the bias, gain network and OTA from their schematics. signoff's table calls
@@ -47,8 +49,9 @@ Operating conditions
      - low
 
 The bench drives the channel through 100 Ω per side, loads each output with
-2 pF, sources 10 µA into ibias and clocks the sequencer at 250 kHz with 5 ns
-edges. The input carries 40 mV of differential DC.
+2 pF, sources 10 µA into ibias and clocks the sequencer at 250 kHz. The
+clock is a digital source at the logic's input, because nothing analog sees
+it. The input carries 40 mV of differential DC.
 
 Specification rows
 ------------------
@@ -149,16 +152,16 @@ Main function and stability
      - ff_hot
    * - Tone gain error from power-up, 36 dB (dB)
      - ≤ 0.5
-     - 0.0001
-     - 0.022
-     - 0.009
-     - 0.088
+     - 0.002
+     - 0.020
+     - 0.011
+     - 0.090
    * - Output DC from power-up with the tone on (mV)
      - ±20
-     - 0.02
+     - 0.01
      - 0.23
-     - −0.29
-     - −0.42
+     - −0.37
+     - −0.39
    * - Phase margin, main loop, worst code (deg)
      - ≥ 50
      - 81
@@ -261,11 +264,12 @@ Mismatch and crossings
 ----------------------
 
 Outside CI, the slow corner over 30 mismatch samples at tt spans 101.7 to
-209.3 Hz (σ 21.4 Hz), and the tone case over 10 samples at ss_hot takes at most
-305 µs (doc/mismatch.md). The offset, fn and thd benches at the three
-crossings of supply and temperature meet their rows with at least 11 mV and
-14.5 dB to spare (doc/crossings.md). Both studies ran with the servo core
-extracted, before the replica's zero resistor was added.
+209.3 Hz (σ 21.4 Hz), in a run before the replica's zero resistor, which does
+not move the operating point. The tone case over 10 samples at ss_hot takes at
+most 311 µs, in a run with the resistor (doc/mismatch.md). The offset, fn and
+thd benches at the three crossings of supply and temperature, run with the
+resistor, meet their rows with at least 9.7 mV and 14.4 dB to spare
+(doc/crossings.md). Both studies ran with the servo core extracted.
 
 Model records
 -------------

@@ -134,9 +134,11 @@ its extracted layout and the bias, gain network and OTA from their schematics.
        doc/exit_steps.md.
      - tone bench, tone_settling row (two tone phases, each sign), every
        corner, 91 to 285 µs. The planted fault exit_steps_skipped is caught by the logic
-       bench and, as exit_steps_skipped_tone, by tone_settling in every run
-       (``signoff sim`` with the patch applied: 1702 µs at tt and 2216 µs at
-       ss_hot on the schematic).
+       bench in every run and, as exit_steps_skipped_tone, by tone_settling
+       with ``--release``: in the clean-clone ``.ci/run`` of c878680, where
+       that entry ran without ``--release``, it was caught with 16 values from
+       102.5 to 2215.9 µs, 10 of them over 500 µs, worst at ss_hot (servo core
+       extracted).
    * - DR-13
      - Row d) ran its mismatch samples at typical only.
      - margin of d

@@ -77,8 +77,8 @@ reasoning and the model's comparison of schedules.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of dbac14c on
-2026-12-23 between 04:55 and 05:33 UTC. The servo core (pbs_integrator,
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of c878680 on
+2026-12-23 between 08:05 and 08:34 UTC. The servo core (pbs_integrator,
 pbs_pseudores, pbs_replica, pbs_injector) was simulated from its extracted
 layout with coupling capacitance, and the bias, gain network and OTA from their
 schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
@@ -94,8 +94,8 @@ doc/datasheet.rst gives every corner.
 | e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 212 µs |
 | f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
 | g) Supply current | ≤ 1.1 mA | 413 µA |
-| Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.0001 dB |
-| Output DC from power-up with the tone on | ±20 mV | 0.02 mV |
+| Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.002 dB |
+| Output DC from power-up with the tone on | ±20 mV | 0.01 mV |
 | Phase margin, main loop, worst code | ≥ 50° | 81° |
 | Phase margin, main common-mode loop | ≥ 45° | 74° |
 | Phase margin, integrator loop, worst mode | ≥ 45° | 83° |
@@ -152,8 +152,11 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 corners of the specification, with the servo core extracted from its layout,
 holds each figure to the locked limits and to the project's own rows
 (tone_settling, offset_corners, stability_replica), and plants the faults of
-tests/faults/ in copies. The skipped exit steps are planted twice, once
-against the logic bench and once against the tone rows. Each drawn block has a configuration of its own
+tests/faults/ in copies. The skipped exit steps are planted twice: the logic
+bench catches them in every run, and the tone rows catch them under
+`--release`, because rerunning the tone bench at every corner, sign and phase
+takes about 13 minutes. A clean-clone `.ci/run` of c878680, in which that
+entry still ran in every run, took 1768 s on 8 cores. Each drawn block has a configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is

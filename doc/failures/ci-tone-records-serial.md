@@ -52,3 +52,16 @@ fn's tone gain error moved from 0.00008 to 0.0022 dB and its output DC from
 0.019 to 0.009 mV at tt: the tone now gets about 100 time points a period
 where it got many more, which is the trapezoidal rule's amplitude error of
 about (2 pi f h)^2 / 12 = 0.003 dB at h = 1 µs, against the row's 0.5 dB.
+
+## Result
+
+The clean-clone `.ci/run` of c878680 (2026-12-23, 08:04 to 08:34 UTC) passed
+in 1768 s on 8 cores, SIGNOFF PASS on all five configurations: the channel's
+spec check took 913 s and met 26 of 26 rows, with the same figures as the
+dbac14c run except fn's (above). In that run the tone fault ran without
+`--release`: its 16 tone records ran about two at a time, so the fault check
+took 767 s, where the other four faults ended within 130 s. That entry went
+back to `--release` afterwards, which should take about 637 s off the run
+(767 s less 130 s), to about 19 minutes; the logic bench still catches the
+same patch in every run. The run of the commit with that change was not timed
+here.
