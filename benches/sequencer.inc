@@ -1,8 +1,8 @@
-* Sequencer logic and its bridges, shared by the benches that run pbs_ctrl.
-* The including deck drives the pins c7..c0, g2..g0 and rst_n,
-* and the bridges drive sel0..sel4, fast and step1..step3.
+* INPUT BRIDGES
 abridge_in [c7 c6 c5 c4 c3 c2 c1 c0 g2 g1 g0 rst_n] [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dg2 dg1 dg0 drst] to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
+
+* CLOCK
 * The 250 kHz clock, rising at 2 us and every 4 us after, is a digital source:
 * the logic is its only load, and an analog pulse's corners would cut the
 * solver's time step at every edge (four times the time points for the same
@@ -10,9 +10,13 @@ abridge_in [c7 c6 c5 c4 c3 c2 c1 c0 g2 g1 g0 rst_n] [dc7 dc6 dc5 dc4 dc3 dc2 dc1
 vclk_cntl clk_cntl 0 0
 aclk clk_cntl dclk clock
 .model clock d_osc(cntl_array=[-1 1] freq_array=[250k 250k] duty_cycle=0.5 init_phase=0 rise_delay=5n fall_delay=5n)
+
+* LOGIC
 * The first node of each list is the top bit of the wrapper's vector.
 actrl [dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dg2 dg1 dg0 drst dclk] [dstep3 dstep2 dstep1 dfast dsel4 dsel3 dsel2 dsel1 dsel0] ctrl
 .model ctrl d_cosim(simulation="$ROOT/build/cosim/pbs_ctrl_cosim.so" delay=1n)
+
+* OUTPUT BRIDGES
 abridge_sel0 [dsel0] [sel0] out_sel0
 abridge_sel1 [dsel1] [sel1] out_sel1
 abridge_sel2 [dsel2] [sel2] out_sel2

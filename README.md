@@ -155,8 +155,8 @@ holds each figure to the locked limits and to the project's own rows
 tests/faults/ in copies. The skipped exit steps are planted twice: the logic
 bench catches them in every run, and the tone rows catch them under
 `--release`, because rerunning the tone bench at every corner, sign and phase
-takes about 13 minutes. A clean-clone `.ci/run` of c878680, in which that
-entry still ran in every run, took 1768 s on 8 cores. Each drawn block has a configuration of its own
+takes about 13 minutes. A clean-clone `.ci/run` of 24c7d92 took 1157 s on 8
+cores, and one of c878680, in which that entry still ran in every run, 1768 s. Each drawn block has a configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is

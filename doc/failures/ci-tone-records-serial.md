@@ -42,7 +42,10 @@ although the clock's only load is the logic's input bridge.
 The clock became a digital source (`d_osc` at 250 kHz, rising at 2 µs and
 every 4 µs after, as the pulse did) that drives the logic directly, in the
 gain-change circuit and in the fn and startup benches. Nothing analog sees the
-clock, so the circuit is unchanged. The same shortened run then took 1852
+clock, so the circuit is unchanged. The bench conditions of the specification
+ask for clocks with real edges; this clock reaches only the logic's digital
+model, which saw the pulse's 5 ns edges as one threshold crossing, and the
+logic's outputs still reach the analog blocks through bridges with 2 ns edges. The same shortened run then took 1852
 time points and 23 s of transient analysis against 83 s. Full runs at tt with
 `signoff sim` (07:36 UTC) gave the same figures as the dbac14c clean-clone run
 within 0.1 µs: tone_settling 211.92, 212.13, 91.25 and 93.52 µs (was 212.00,
@@ -61,7 +64,8 @@ spec check took 913 s and met 26 of 26 rows, with the same figures as the
 dbac14c run except fn's (above). In that run the tone fault ran without
 `--release`: its 16 tone records ran about two at a time, so the fault check
 took 767 s, where the other four faults ended within 130 s. That entry went
-back to `--release` afterwards, which should take about 637 s off the run
-(767 s less 130 s), to about 19 minutes; the logic bench still catches the
-same patch in every run. The run of the commit with that change was not timed
-here.
+back to `--release` afterwards; the logic bench still catches the same patch
+in every run. The clean-clone `.ci/run` of 24c7d92 (08:42 to 09:01 UTC), with
+that change and the sequencer section shared in benches/sequencer.inc, passed
+in 1157 s: spec 26 of 26 in 910 s with the same figures, faults 4 of 4 in
+151 s.
