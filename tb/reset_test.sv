@@ -43,6 +43,29 @@ module reset_test;
     #(PERIOD / 2) clk = 1'b0;
   endtask
 
+  // X-optimistic if and case statements keep most flops known while the pins
+  // are unknown, so every flop is also made unknown before reset is asserted.
+  // A released variable holds the forced value until its next assignment.
+  task unknown_state();
+    force dut.release_sync = 'x;
+    force dut.gain_meta    = 'x;
+    force dut.gain_sync    = 'x;
+    force dut.armed        = 'x;
+    force dut.sel          = 'x;
+    force dut.remaining    = 'x;
+    force dut.fast         = 'x;
+    force dut.step         = 'x;
+    #1;
+    release dut.release_sync;
+    release dut.gain_meta;
+    release dut.gain_sync;
+    release dut.armed;
+    release dut.sel;
+    release dut.remaining;
+    release dut.fast;
+    release dut.step;
+  endtask
+
   // Unknown or random pins, chosen per trial.
   task automatic scramble_pins(input bit unknown);
     if (unknown) begin
@@ -65,13 +88,14 @@ module reset_test;
     #1 sample("reset from power-up, no clock");
 
     // TRIALS
-    // Each trial first runs with unknown pins and no reset, so the state may
-    // go unknown, then asserts reset at a random point of the cycle.
+    // Each trial first runs with unknown pins and no reset, then makes the
+    // state unknown and asserts reset at a random point of the cycle.
     clk = 1'b0;
     for (int trial = 0; trial < TRIALS; trial++) begin
       rst_n = (trial % 4 == 0) ? 1'bx : 1'b1;
       scramble_pins(1'b1);
       repeat (3) cycle();
+      unknown_state();
 
       scramble_pins(trial % 2 == 0);
       #($urandom(seed) % (PERIOD - 2)) rst_n = 1'b0;

@@ -8,6 +8,8 @@ module tb_pbs_ctrl;
   localparam time PERIOD = 4000ns;   // 250 kHz
   localparam int RANDOM_CYCLES = 4000;
   localparam int STEP_CLOCKS = 16;
+  localparam int SYNC_CLOCKS = 2;   // old outputs held after a pin change or release
+  localparam logic [3:0] MODES[4] = '{4'b0001, 4'b0010, 4'b0100, 4'b1000};
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -139,6 +141,53 @@ module tb_pbs_ctrl;
     end
   end
 
+  // MODE TRACE
+  // Runs of equal {step, fast}, sampled with the pulse monitor, so each mode
+  // line's pulse length and the order of the modes can be read back as text.
+  typedef struct {
+    logic [3:0] lines;     // {step, fast}
+    int         clocks;
+  } segment_t;
+
+  segment_t trace[$];
+
+  always @(posedge clk) begin
+    #2ns;
+    if (trace.size() != 0 && trace[trace.size() - 1].lines == {step, fast})
+      trace[trace.size() - 1].clocks++;
+    else
+      trace.push_back('{lines: {step, fast}, clocks: 1});
+  end
+
+  function automatic string mode_name(logic [3:0] lines);
+    case (lines)
+      4'b0000: return "slow";
+      4'b0001: return "fast";
+      4'b0010: return "step[0]";
+      4'b0100: return "step[1]";
+      4'b1000: return "step[2]";
+      default: return $sformatf("{step, fast} %b", lines);
+    endcase
+  endfunction
+
+  // A slow run at either end of the trace has no fixed length, so only its
+  // name is given.
+  function automatic string trace_text();
+    string text = "";
+    for (int i = 0; i < trace.size(); i++) begin
+      if (i != 0) text = {text, ", "};
+      if (trace[i].lines == 4'b0000 && (i == 0 || i == trace.size() - 1))
+        text = {text, "slow"};
+      else
+        text = {text, $sformatf("%s %0d", mode_name(trace[i].lines), trace[i].clocks)};
+    end
+    return text;
+  endfunction
+
+  function automatic void trace_mark();
+    while (trace.size() > 1) void'(trace.pop_front());
+  endfunction
+
   // STIMULUS HELPERS
   // Pins move on the falling edge, away from the sampling edge.
   task automatic idle(int cycles);
@@ -165,6 +214,61 @@ module tb_pbs_ctrl;
     expect_true(!fast && last_pulse_clocks == clocks,
                 $sformatf("%s: fast high %0d clocks, expected %0d", what, last_pulse_clocks, clocks));
   endtask
+
+  task automatic expect_trace(string expected, string what);
+    string seen;
+    seen = trace_text();
+    expect_true(seen == expected, $sformatf("%s: modes %s, expected %s", what, seen, expected));
+  endtask
+
+  task automatic expect_tap(logic [4:0] tap, string what);
+    expect_true(sel == tap, $sformatf("%s: sel %b, expected %b", what, sel, tap));
+  endtask
+
+  // Codes 1 and 2 alternate, so every call moves the tap.
+  task automatic change_tap();
+    gain = (gain == 3'd1) ? 3'd2 : 3'd1;
+  endtask
+
+  function automatic logic [4:0] pin_tap();
+    return (gain > 3'd4) ? 5'b10000 : 5'b00001 << gain;
+  endfunction
+
+  task automatic wait_mode(logic [3:0] lines, int clocks, string what);
+    int waited = 0;
+    while (waited < 1000 && !(trace[trace.size() - 1].lines == lines
+                              && trace[trace.size() - 1].clocks == clocks)) begin
+      @(negedge clk);
+      waited++;
+    end
+    expect_true(waited < 1000, $sformatf("%s: %s never reached %0d clocks", what, mode_name(lines), clocks));
+  endtask
+
+  // The first 16 clocks are always waited, so a start still in the
+  // synchroniser is not mistaken for the end of a sequence.
+  task automatic finish_sequence(string what);
+    int waited = 0;
+    do begin
+      @(negedge clk);
+      waited++;
+    end while (waited < 1000 && (waited < 16 || trace[trace.size() - 1].lines != 4'b0000
+                                 || trace[trace.size() - 1].clocks < 16));
+    expect_true(waited < 1000, $sformatf("%s: no return to slow mode", what));
+  endtask
+
+  function automatic string exit_text();
+    return $sformatf("step[0] %0d, step[1] %0d, step[2] %0d", STEP_CLOCKS, STEP_CLOCKS, STEP_CLOCKS);
+  endfunction
+
+  // Modes from a start until the sequence is cut after clocks in mode index
+  // (0 fast, 1 to 3 the exit steps).
+  function automatic string cut_text(int index, int clocks, int load);
+    string text;
+    if (index == 0) return $sformatf("fast %0d", clocks);
+    text = $sformatf("fast %0d", load);
+    for (int i = 1; i < index; i++) text = {text, $sformatf(", step[%0d] %0d", i - 1, STEP_CLOCKS)};
+    return {text, $sformatf(", step[%0d] %0d", index - 1, clocks)};
+  endfunction
 
   // DIRECTED SEQUENCES
   task automatic directed();
@@ -241,6 +345,129 @@ module tb_pbs_ctrl;
     expect_true(!fast && sel == 5'b10000, "release with count 0");
   endtask
 
+  // EXIT STEP SEQUENCES
+  // Each case starts in slow mode and is read back from the mode trace.
+  task automatic directed_steps();
+    int cut_clocks[4] = '{7, 1, 8, 14};   // lands a restart at 9, 3, 10 and 16
+    int wide_codes[4] = '{7, 5, 6, 7};
+    int loads[3] = '{1, 5, 255};
+    int reset_clocks = 2;
+    int load;
+    int edges;
+    logic [4:0] target;
+    string name;
+
+    // pin change and release to the first changed output
+    count = 8'd4;
+    change_tap();
+    target = pin_tap();
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1ns edges++;
+    end while (edges < 8 && sel != target);
+    expect_true(edges == SYNC_CLOCKS + 1 && fast,
+                $sformatf("pin change: sel moved on rising edge %0d, expected %0d", edges, SYNC_CLOCKS + 1));
+    finish_sequence("pin change");
+
+    @(negedge clk);
+    #(PERIOD / 8) rst_n = 1'b0;
+    idle(reset_clocks);
+    #(PERIOD / 8) rst_n = 1'b1;
+    edges = 0;
+    do begin
+      @(posedge clk);
+      #1ns edges++;
+    end while (edges < 8 && !fast);
+    expect_true(edges == SYNC_CLOCKS + 1,
+                $sformatf("release: fast rose on rising edge %0d, expected %0d", edges, SYNC_CLOCKS + 1));
+    finish_sequence("release");
+
+    // full schedule after counts of 1, 5 and 255
+    foreach (loads[i]) begin
+      name = $sformatf("exit after count %0d", loads[i]);
+      count = 8'(loads[i]);
+      trace_mark();
+      change_tap();
+      finish_sequence(name);
+      expect_trace($sformatf("slow, fast %0d, %s, slow", loads[i], exit_text()), name);
+      expect_tap(pin_tap(), name);
+    end
+
+    // count 0 gives neither fast mode nor exit steps
+    count = 8'd0;
+    trace_mark();
+    change_tap();
+    finish_sequence("count 0");
+    expect_trace("slow", "count 0");
+    expect_tap(pin_tap(), "count 0");
+
+    // a tap change in every mode begins again with full fast mode
+    load = 20;
+    foreach (MODES[i]) begin
+      name = $sformatf("tap change after %0d clocks of %s", cut_clocks[i], mode_name(MODES[i]));
+      count = 8'(load);
+      trace_mark();
+      change_tap();
+      wait_mode(MODES[i], cut_clocks[i], name);
+      change_tap();
+      finish_sequence(name);
+      if (i == 0)
+        expect_trace($sformatf("slow, fast %0d, %s, slow", cut_clocks[i] + SYNC_CLOCKS + load, exit_text()), name);
+      else
+        expect_trace($sformatf("slow, %s, fast %0d, %s, slow", cut_text(i, cut_clocks[i] + SYNC_CLOCKS, load),
+                               load, exit_text()), name);
+      expect_tap(pin_tap(), name);
+    end
+
+    // a start with count 0 during an exit step ends the steps
+    name = "tap change with count 0 in step[1]";
+    count = 8'(load);
+    trace_mark();
+    change_tap();
+    wait_mode(MODES[2], 8, name);
+    count = 8'd0;
+    change_tap();
+    finish_sequence(name);
+    expect_trace($sformatf("slow, %s, slow", cut_text(2, 8 + SYNC_CLOCKS, load)), name);
+    expect_tap(pin_tap(), name);
+
+    // codes 4 to 7 share tap 4, so the schedule runs on in every mode
+    foreach (MODES[i]) begin
+      name = $sformatf("code 4 to %0d after %0d clocks of %s", wide_codes[i], cut_clocks[i], mode_name(MODES[i]));
+      count = 8'(load);
+      trace_mark();
+      gain = 3'd4;
+      wait_mode(MODES[i], cut_clocks[i], name);
+      gain = 3'(wide_codes[i]);
+      finish_sequence(name);
+      expect_trace($sformatf("slow, fast %0d, %s, slow", load, exit_text()), name);
+      expect_tap(5'b10000, name);
+      change_tap();
+      finish_sequence(name);
+    end
+
+    // reset halfway through every mode clears the outputs at once, and
+    // release begins the sequence again
+    foreach (MODES[i]) begin
+      name = $sformatf("reset after 8 clocks of %s", mode_name(MODES[i]));
+      count = 8'(load);
+      trace_mark();
+      change_tap();
+      wait_mode(MODES[i], 8, name);
+      #(PERIOD / 8) rst_n = 1'b0;
+      #1ns expect_true(sel == 5'b00001 && !fast && step == 3'b000,
+                       $sformatf("%s: sel %b fast %b step %b at assertion, expected 00001 0 000",
+                                 name, sel, fast, step));
+      idle(reset_clocks);
+      #(PERIOD / 8) rst_n = 1'b1;
+      finish_sequence(name);
+      expect_trace($sformatf("slow, %s, slow %0d, fast %0d, %s, slow", cut_text(i, 8, load),
+                             reset_clocks + SYNC_CLOCKS, load, exit_text()), name);
+      expect_tap(pin_tap(), name);
+    end
+  endtask
+
   // RANDOM SEQUENCE
   task automatic random_run(int cycles);
     repeat (cycles) begin
@@ -263,6 +490,7 @@ module tb_pbs_ctrl;
   initial begin
     idle(2);
     directed();
+    directed_steps();
     random_run(RANDOM_CYCLES);
     idle(4);
     $display("fast pulses = %0d", fast_pulses);

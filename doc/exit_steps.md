@@ -59,6 +59,40 @@ mode or an exit step loads the counter with count and begins again with fast
 mode. A change between codes 4 to 7 starts nothing. Outputs are registered, so
 no mode line glitches.
 
+### Testbench and reset test
+
+The Verilator testbench compares the outputs with a cycle model at every clock
+and runs directed cases that are read back from a trace of `fast` and `step`,
+so each mode line's pulse length and the order of the modes are checked
+together. A failing case prints its name. The cases cover:
+
+- the full schedule after counts of 1, 5 and 255, and no mode at all at count 0
+- a tap change in fast mode and in each exit step, which gives full fast mode
+  and the three steps again, and a tap change at count 0 in an exit step, which
+  ends the steps
+- a change between codes 4 to 7 in every mode, after which the schedule runs on
+- reset halfway through every mode, which clears sel to 00001 and every mode
+  line without a clock, and the new sequence after release
+
+A pin change on a falling edge reaches sel on the third rising edge, and fast
+mode starts on the third rising edge after release.
+
+The Icarus reset test makes every flop of pbs_ctrl unknown before each reset
+assertion. Icarus takes the else branch of an if and the default of a case on
+an unknown value, so unknown pins alone leave most flops known. A copy whose
+reset no longer clears `step` (tests/cases/rtl_step_reset_dropped.patch, also
+run by tests/test_rtl.py) gave one unknown sample before that change, at power-up
+only, and gives 281 of 1401 with it. The test looks at outputs only. Copies
+without the reset of `armed` or `remaining` still give none, because the same
+if statements keep the outputs known while those flops are unknown. A missing
+reset of the gain synchroniser is harmless, because it refills from the pins
+before the first start.
+
+| Run (2026-12-23, RTL simulation) | failures | checks | reset_unknowns |
+|---|---|---|---|
+| `tb/run_rtl.sh`, 09:37 UTC | 0 | 7084 | 0 |
+| reset test on the copy without the reset of `step`, iverilog and vvp, 09:38 UTC | | | 281 |
+
 ## Circuit
 
 pbs_replica gets one switched current for each exit step, made of the same
