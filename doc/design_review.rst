@@ -207,9 +207,12 @@ now covers them:
        106 to 138 µs in slow mode, so the steps are not instant.
      - model fidelity
      - The transistor benches include the lag. The model's time-varying
-       servo does not yet.
-     - tone bench on transistors; the model's lag stays with the model's
-       remaining work
+       servo now moves the corner towards each mode's value in log, with the
+       time constant that a replica block transient gives on entering that
+       mode (3, 15, 22, 51 and 124 µs for fast, the three steps and slow at
+       tt, schematic).
+     - tone bench on transistors; model bench at every corner
+       (tone_t_settle_us beside the tone bench's figure)
    * - DR-19
      - pbs_channel ties vbo to vbn, so a deck around it cannot open the
        replica loop, and the step lines must be driven low in every deck

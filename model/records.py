@@ -1,7 +1,9 @@
-"""50 ms slow-mode records of the model: output after a 40 mV input offset step.
+"""50 ms records of the model at one corner, too long for transistor runs in CI.
 
-Too long for transistor runs in CI, so they come from the model with the
-block parameters of the corner. Writes build/model/records_<corner>.csv.
+Writes build/model/records_<corner>.csv with three records at 36 dB: a 40 mV
+input offset step in slow mode with the tone, a 12 to 36 dB change under the
+sequencer with the tone, and the input offset stepping through its range in
+slow mode. The block parameters come from the block decks at the corner.
 """
 
 import os
@@ -11,10 +13,49 @@ import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
 import extract  # noqa: E402
-from pbs_model import CODES, Channel  # noqa: E402
+import measure  # noqa: E402
+from pbs_model import Channel, nominal_gain, sequencer_change, servo_loop  # noqa: E402
 
-TOLERANCE = 0.050
+DURATION = 50e-3
+STEP = 0.25e-6
+TONE = 5e-3
+TONE_FREQ = 10e3
+BAND = 0.050
+OFFSET_STEPS = [(0.0, 0.04), (10e-3, -0.04), (20e-3, 0.02), (30e-3, -0.02), (40e-3, 0.0)]
+KEEP = 4                   # every fourth point, 1 us apart, goes to the file
+
+
+def slow_step(model):
+    time = np.arange(0.0, DURATION, STEP)
+    vin = extract.INPUT_DC + TONE * np.sin(2 * np.pi * TONE_FREQ * time)
+    gain = np.full_like(time, nominal_gain(4))
+    corner = model.servo_corner(4)
+    return time, servo_loop(time, vin, gain, lambda t: corner, 0.0)
+
+
+def gain_change(model):
+    return sequencer_change(model, extract.INPUT_DC, DURATION, tone=TONE, step=STEP, lead=0.0)
+
+
+def offset_steps(model):
+    time = np.arange(0.0, DURATION, STEP)
+    vin = np.zeros_like(time)
+    for start, level in OFFSET_STEPS:
+        vin[time >= start] = level
+    gain = np.full_like(time, nominal_gain(4))
+    corner = model.servo_corner(4)
+    return time, servo_loop(time, vin, gain, lambda t: corner, 0.0)
+
+
+def recovery(time, vout, start, stop):
+    """Time after start at which the period average stays within 50 mV of zero."""
+    period = 1 / TONE_FREQ
+    centre, average = measure.period_average(time, vout, period)
+    inside = (centre - period / 2 >= start) & (centre + period / 2 < stop)
+    first = centre[inside][0]
+    return measure.settling_time(centre[inside], average[inside], first, 0.0, BAND) + first - start
 
 
 def main():
@@ -24,17 +65,21 @@ def main():
     os.environ.pop("SIGNOFF_NETLIST", None)
     workdir = os.path.join(extract.ROOT, "build", "model", f"records_{corner}")
     model = Channel(extract.parameters(workdir))
-    columns = []
-    for code in CODES:
-        time, output = model.step_response(code, extract.INPUT_DC)
-        outside = np.flatnonzero(np.abs(output) > TOLERANCE)
-        settled = time[outside[-1] + 1] if outside.size else 0.0
-        print(f"code {code}: corner {model.servo_corner(code):.1f} Hz, "
-              f"within 50 mV after {settled * 1e3:.2f} ms of the 50 ms record")
-        columns.append(output)
+
+    time, slow = slow_step(model)
+    _, change = gain_change(model)
+    _, steps = offset_steps(model)
+    print(f"{corner}: slow corner {model.servo_corner(4):.1f} Hz at 36 dB")
+    print(f"  offset step with the tone: within 50 mV after {recovery(time, slow, 0.0, DURATION) * 1e3:.2f} ms")
+    print(f"  gain change with the tone: within 50 mV after {recovery(time, change, 0.0, DURATION) * 1e3:.3f} ms")
+    bounds = [start for start, _ in OFFSET_STEPS] + [DURATION]
+    for (start, level), stop in zip(OFFSET_STEPS, bounds[1:]):
+        settled = recovery(time, steps, start, stop)
+        print(f"  offset to {level * 1e3:+.0f} mV at {start * 1e3:.0f} ms: within 50 mV after {settled * 1e3:.2f} ms")
+
     path = os.path.join(extract.ROOT, "build", "model", f"records_{corner}.csv")
-    header = "time," + ",".join(f"code{code}" for code in CODES)
-    np.savetxt(path, np.column_stack([time] + columns), delimiter=",", header=header, comments="")
+    columns = np.column_stack([time, slow, change, steps])[::KEEP]
+    np.savetxt(path, columns, delimiter=",", header="time,slow_step,gain_change,offset_steps", comments="")
     print(path)
 
 

@@ -40,9 +40,14 @@ start of fast mode:
 
 Each tone case takes the worst of eight tone phases, 45° apart. The output is
 averaged over one tone period centred on each point, and time counts from the
-start of fast mode. The model has no slew limit, no lag of the replica loop and
-no synchroniser delay (three clocks, 12 µs), so its figures are a guide to the
-schedule and not a prediction of the bench.
+start of fast mode. The model of this table had no slew limit, no lag of the
+replica loop and no synchroniser delay (three clocks, 12 µs), so its figures
+are a guide to the schedule and not a prediction of the bench. The model bench
+now adds the delay and the replica's lag (design review DR-18) and prints
+t_settle_us and tone_t_settle_us at every corner, timed as the settle and tone
+benches time them. At tt (`signoff sim signoff/putbackservo.toml model --corner
+tt`, 2026-12-23 09:52 UTC, servo core extracted) it gives 72.6 µs without the
+tone and 162 to 198 µs with it, where the benches give 69 µs and 91 to 212 µs.
 Fast mode only has to carry the DC change, which the settle bench shows done
 within 62 to 81 µs at count 100. A count of 100 leaves the exit to start
 400 µs after the change, so the tone case would have about 100 µs left. The
