@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings clean
+.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings curves clean
 
 all: tables cosim layout
 
@@ -58,6 +58,7 @@ sim: all
 # MODEL RECORDS, 50 MS, EVERY CORNER
 model-records: all
 	for corner in tt ss_cold ss_hot ff_hot; do $(PYTHON) model/records.py $$corner || exit 1; done
+	$(PYTHON) model/plot_records.py $(BUILD)/model doc/model_records.png
 
 # STUDIES OUTSIDE CI
 # Mismatch of the slow corner at typical and of the tone case at ss_hot.
@@ -70,6 +71,11 @@ crossings: all
 	signoff sim signoff/putbackservo.toml offset fn thd --corner ff_hot --at vdd=1.62 --out $(BUILD)/study/cross_ff_162
 	signoff sim signoff/putbackservo.toml offset fn thd --corner ff_hot --at temp=-40 --out $(BUILD)/study/cross_ff_cold
 	signoff sim signoff/putbackservo.toml offset fn thd --corner ss_cold --at vdd=1.98 --out $(BUILD)/study/cross_ss_198
+
+# DATASHEET CURVES AT TYPICAL
+curves: all
+	signoff sim signoff/studies/curves.toml response settle tone noise model --corner tt -j 2 --out $(BUILD)/curves
+	$(PYTHON) benches/plot_curves.py $(BUILD)/curves doc
 
 clean:
 	rm -rf $(BUILD)
