@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings curves clean
+.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings curves datasheet-tables clean
 
 all: tables cosim layout
 
@@ -76,6 +76,10 @@ crossings: all
 curves: all
 	signoff sim signoff/studies/curves.toml response settle tone noise model --corner tt -j 2 --out $(BUILD)/curves
 	$(PYTHON) benches/plot_curves.py $(BUILD)/curves doc
+
+# DATASHEET TABLES FROM THE LAST SIGN-OFF RUN
+datasheet-tables:
+	$(PYTHON) doc/make_tables.py $(BUILD)/signoff/putbackservo doc/results.rst
 
 clean:
 	rm -rf $(BUILD)

@@ -1,23 +1,83 @@
 putbackservo datasheet
 ======================
 
-putbackservo is a fully differential, DC-coupled programmable-gain channel with
-five gains from 12 to 36 dB and an analog servo that removes up to 40 mV of
-input offset. Every figure here comes from the sign-off run
-``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of c878680 on 2026-12-23 between 08:05 and 08:34 UTC; the commits after
-it changed documents and the list of faults run without ``--release``, not
-circuits or benches. The servo core
-(pbs_integrator, pbs_pseudores, pbs_replica and pbs_injector) was simulated
-from its extracted layout, with the coupling capacitance that Magic finds, and
-the bias, gain network and OTA from their schematics. signoff's table calls
-these rows met on the schematic, while each run's netlists folder holds the
-four blocks as extracted by Magic and the other three as schematics.
-The model figures are the model bench's, from block simulations at the same
-corner.
+putbackservo is a fully differential, DC-coupled programmable-gain channel for
+SKY130 with five gains from 12 to 36 dB and an analog servo that removes up to
+40 mV of input offset. The servo's slow high-pass corner sits near 130 Hz, and
+after every gain change a sequencer holds a fast corner and leaves it through
+three exit steps, so the output is back within 50 mV well inside 500 µs.
 
-Operating conditions
---------------------
+Every transistor figure here comes from the sign-off run
+``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
+clone of 1539469 on 2026-12-23 between 11:40 and 12:05 UTC. The commit
+after it added this datasheet and its table generator only. In that run the
+servo core (pbs_integrator, pbs_pseudores, pbs_replica and pbs_injector) was
+simulated from its extracted
+layout with the coupling capacitance that Magic finds, and the bias, gain
+network and OTA from their schematics. signoff's own table calls these rows
+met on the schematic, while the run's netlists folder holds the four core
+blocks as extracted. Model figures come from the model bench of the same run,
+whose parameters are block simulations at the same corner on the same
+netlists.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - vdd, vss
+     - pbs_channel
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - pbs_channel
+     - in
+     - from the sensor front-end, common mode vdd/2, up to ±40 mV differential DC
+   * - outp, outn
+     - pbs_channel
+     - out
+     - to the ADC, 2 pF per side, common mode vdd/2
+   * - ibias
+     - pbs_channel
+     - in
+     - 10 µA from the bench into an NMOS diode
+   * - sel0 to sel4
+     - pbs_channel
+     - in
+     - one-hot tap select from pbs_ctrl, code k gives 4·2^k V/V
+   * - fast, step1 to step3
+     - pbs_channel
+     - in
+     - servo mode lines from pbs_ctrl, at most one high
+   * - clk
+     - pbs_ctrl
+     - in
+     - 250 kHz
+   * - rst_n
+     - pbs_ctrl
+     - in
+     - asynchronous reset, active low, released through two flops
+   * - gain[2:0]
+     - pbs_ctrl
+     - in
+     - gain code, synchronised by two flops; codes 5 to 7 select 36 dB
+   * - count[7:0]
+     - pbs_ctrl
+     - in
+     - clocks of fast mode after a start, read at the start and not
+       synchronised, so it must be held static
+   * - sel[4:0], fast, step[2:0]
+     - pbs_ctrl
+     - out
+     - registered, to the channel's pins of the same names
+
+Operating and bench conditions
+------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -48,173 +108,165 @@ Operating conditions
      - 105 C
      - low
 
-The bench drives the channel through 100 Ω per side, loads each output with
-2 pF, sources 10 µA into ibias and clocks the sequencer at 250 kHz. The
-clock is a digital source at the logic's input, because nothing analog sees
-it. The input carries 40 mV of differential DC.
+.. list-table::
+   :header-rows: 1
 
-Specification rows
-------------------
+   * - Bench condition
+     - Value
+   * - Source
+     - 100 Ω per side, common mode vdd/2, 40 mV differential DC (either sign
+       where the bench says so)
+   * - Tone, where used
+     - 10 kHz, 5 mV peak differential at the source
+   * - Load
+     - 2 pF per side
+   * - Bias
+     - 10 µA into ibias
+   * - Clock
+     - 250 kHz, a digital source at the logic's input with 5 ns edges,
+       because nothing analog sees it
+   * - Logic outputs
+     - through bridges with 2 ns edges into the channel's own inverters
+   * - Count
+     - 32 (128 µs of fast mode) in every bench that runs the sequencer
+
+Results at every corner
+-----------------------
+
+The tables below are generated from the run named above by
+``make datasheet-tables`` (doc/make_tables.py). Each cell is the worst value
+over the cases that the row runs at that corner (codes, signs, tone phases,
+loops or modes), or the range where the row has two bounds. Row d) runs its
+30 fixed-seed mismatch samples at tt, and the project's offset_corners row runs
+the same samples at the other three corners. The supply current is specified
+at typical only, and the fn bench measures it at every corner over its last
+millisecond. The noise is an estimate from ``.noise`` at the slow-mode
+operating point, because ngspice's devices are silent in transient and it has
+no periodic noise analysis.
+
+.. include:: results.rst
+
+The last table sets the model's figures beside the transistors' at each
+corner. The model's slow corner is code 4's, against the hp bench's code 4.
+Its offset is \|mean\| + 3σ over 30 fixed-seed samples of its own block decks,
+against the channel's 30 samples. Its settling runs the sequencer's schedule,
+with the three-clock synchroniser delay and the replica loop's lag, through
+the same period averaging and 50 mV band as the settle and tone benches.
+
+Model
+-----
+
+The model (model/pbs_model.py) is linear at each corner and takes every
+parameter from block decks that the model bench runs on the sign-off netlists
+(model/extract.py):
+
+- gain and bandwidth from the gain network's resistors and Cf and the OTA's
+  open-loop gain, unity-gain frequency and phase
+- the servo corner f_HP = Rf·Gm/(2π·R·C) in each of the five servo modes, from
+  the pseudo-resistance of each mode, the integrating capacitance and the
+  injector's Gm at each code's offset current
+- the output offset as the integrator's offset plus what the amplifier would
+  put at the output without the servo, divided by the loop gain A_int·Gm·Rf,
+  with each block's spread from 30 fixed-seed samples of a deck of the three
+  amplifiers
+- the input noise from the OTA's input noise, 4kTR of Rin, the source and Rf,
+  the injector's output current noise, the stacks' current noise and the
+  integrator's input noise, each through its path to the output and the
+  servo's high-pass
+- the servo corner after a gain change, which follows the sequencer's
+  schedule and moves towards each mode's value in log with the time constant
+  that a replica block transient gives on entering that mode
+
+The model has no slew of the stacks, and it clips the differential output at
+±1.4 V where the transistor output reaches about ±1.77 V at tt.
+
+Curves
+------
+
+.. figure:: gain_tt.png
+
+   Gain from the source to outp − outn for the five codes at tt, slow mode,
+   40 mV input DC. Solid lines are the transistor channel (benches/response.sp)
+   and dashed lines the model with the model bench's block parameters, both
+   from ``make curves`` on 2026-12-23 at 10:05 UTC, servo core extracted.
+
+.. figure:: settle_tt.png
+
+   Differential output after the gain pins change from 12 to 36 dB under the
+   sequencer at tt, 40 mV input DC of either sign, without the tone (top) and
+   with the 10 kHz tone at phases 0° and 90° (bottom, thin lines the output
+   and thick lines its average over each tone period). The band is the final
+   value ± 50 mV. Transistor settle and tone benches from ``make curves`` on
+   2026-12-23 at 10:05 UTC, servo core extracted.
+
+.. figure:: noise_tt.png
+
+   Input-referred noise density at 36 dB, tt. The transistor noise bench's
+   output density over its 10 kHz gain, and the model's density (dashed), from
+   ``make curves`` on 2026-12-23 at 10:05 UTC, servo core extracted. They
+   integrate to 10.2 and 10.1 µVrms from 100 Hz to 100 kHz.
+
+.. figure:: model_records.png
+
+   The model's 50 ms records at every corner, drawn by ``make model-records``
+   on 2026-12-23 between 09:48 and 09:51 UTC from block parameters on the
+   schematic: a 40 mV offset step in slow mode with the tone, a 12 to 36 dB
+   change under the sequencer with the tone, and the offset stepping through
+   +40, −40, +20, −20 and 0 mV. These are model figures, not transistor runs.
+   Within 50 mV of zero, the slow-mode recovery from a 40 mV step takes 4.7 ms
+   (ss_cold) to 6.2 ms (ss_hot), and from +40 to −40 mV 6.7 to 9.0 ms.
+
+.. figure:: core.png
+
+   The drawn servo core, from the gdstk scripts (``make core-png``).
+
+Sequencer timing
+----------------
+
+The figures below are the logic's, shown by its self-checking testbench and
+the Icarus reset test (tb/run_rtl.sh), at 250 kHz.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - a) Gain error at 10 kHz, worst of five codes (dB)
-     - ≤ 0.5
-     - 0.046
-     - 0.059
-     - 0.029
-     - 0.087
-   * - b) Upper −3 dB bandwidth at 36 dB (kHz)
-     - ≥ 250
-     - 575
-     - 530
-     - 436
-     - 601
-   * - c) Slow-mode high-pass corner, five codes (Hz)
-     - 30 to 600
-     - 134 to 137
-     - 130 to 132
-     - 104 to 106
-     - 130 to 136
-   * - d) Output offset at 36 dB, \|mean\| + 3σ of 30 samples (mV)
-     - ≤ 20
-     - 10.0
-     - 10.2
-     - 10.2
-     - 9.9
-   * - e) Settling after a 12 to 36 dB change, worst sign (µs)
-     - ≤ 500
-     - 69
-     - 64
-     - 82
-     - 77
-   * - f) Input noise, 100 Hz to 100 kHz, 36 dB (µVrms)
-     - ≤ 30
-     - 10.2
-     - 9.5
-     - 11.8
-     - 11.1
-   * - g) Supply current (µA)
-     - ≤ 1100 at tt
-     - 413
-     - not run
-     - not run
-     - not run
-
-Row d) runs its 30 fixed-seed samples at tt, and the project's offset_corners
-row runs the same samples at the other three corners. The supply current is
-specified at typical only. The noise is an estimate from .noise at the
-operating point in slow mode, because ngspice's devices are silent in transient
-and it has no periodic noise analysis.
-
-Gain change with signal present
--------------------------------
-
-The sequencer leaves fast mode through three exit steps of 16 clocks each
-(doc/exit_steps.md). The tone bench repeats row e) with a 5 mV peak 10 kHz
-tone added to the 40 mV of DC, for each sign and two tone phases 90° apart,
-and times the output averaged over each tone period into the 50 mV band.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Settling with the tone, four cases (µs)
-     - ≤ 500
-     - 91 to 212
-     - 192 to 194
-     - 102 to 285
-     - 99 to 208
-
-Main function and stability
----------------------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - Tone gain error from power-up, 36 dB (dB)
-     - ≤ 0.5
-     - 0.002
-     - 0.020
-     - 0.011
-     - 0.090
-   * - Output DC from power-up with the tone on (mV)
-     - ±20
-     - 0.01
-     - 0.23
-     - −0.37
-     - −0.39
-   * - Phase margin, main loop, worst code (deg)
-     - ≥ 50
-     - 81
-     - 86
-     - 83
-     - 75
-   * - Phase margin, main common-mode loop (deg)
-     - ≥ 45
-     - 74
-     - 79
-     - 75
-     - 67
-   * - Phase margin, integrator loop, worst mode (deg)
-     - ≥ 45
-     - 83
-     - 84
-     - 84
-     - 82
-   * - Phase margin, integrator common-mode loop (deg)
-     - ≥ 45
-     - 90
-     - 94
-     - 91
-     - 87
-   * - Phase margin, replica bias loop, worst mode (deg)
-     - ≥ 45
-     - 86
-     - 88
-     - 80
-     - 56
-   * - Start-up from a 10 µs ramp, worst of codes 0 and 4 (µs)
-     - ≤ 1000
-     - 95
-     - 100
-     - 109
-     - 91
-   * - Model against transistors, slow corner, worst code (%)
-     - ≤ 15
-     - 2.8
-     - 6.7
-     - 2.8
-     - 5.0
-   * - THD at 1 Vpp, 10 kHz, 36 dB (dBc, stretch)
-     - ≤ −60
-     - −77.4
-     - −78.1
-     - −82.7
-     - −80.7
-
-The slow corner spans 104 to 137 Hz over corners and codes, a ratio of 1.32
-against the stretch goal of 4. The replica loop's worst case is fast mode at
-ff_hot, where a resistor in series with its capacitor holds the margin
-(doc/failures/replica-loop-fast-mode-ff-hot.md).
+   * - Event
+     - Clocks
+     - Time
+     - Notes
+   * - Gain pin change to start
+     - 2 to 3
+     - 8 to 12 µs
+     - sel, fast and the gain change on the third rising edge after the pins
+   * - Reset release to start
+     - 2 to 3
+     - 8 to 12 µs
+     - fast rises on the third rising edge after release
+   * - Fast mode
+     - count
+     - 4 µs × count, 128 µs at count 32
+     - tested at counts 1, 5, 20, 100 and 255
+   * - Exit step 1, 2 and 3
+     - 16 each
+     - 64 µs each
+     - one line at a time, in order, fast low
+   * - Start to slow mode
+     - count + 48
+     - 320 µs at count 32
+     -
+   * - Tap change during fast mode or an exit step
+     - count + 48
+     - as from a start
+     - fast mode and the three steps begin again; a change between codes 4
+       to 7 starts nothing
+   * - Reset assertion
+     - 0
+     - at once
+     - sel 00001, fast 0, step 000 without a clock
+   * - Count 0
+     - 0
+     - none
+     - no fast mode and no exit steps, the tap still changes; a start at
+       count 0 during an exit step ends the steps
 
 Drawn blocks
 ------------
@@ -271,13 +323,30 @@ thd benches at the three crossings of supply and temperature, run with the
 resistor, meet their rows with at least 9.7 mV and 14.4 dB to spare
 (doc/crossings.md). Both studies ran with the servo core extracted.
 
-Model records
--------------
 
-``make model-records`` runs the model with the block parameters of each corner
-over 50 ms in slow mode after a 40 mV input step. The block parameters come
-from block decks on the schematic. In the run of 2026-12-23 05:34 UTC the
-output came within 50 mV after 4.6 ms at tt, 4.4 ms at ss_cold, 5.9 ms at
-ss_hot and 4.8 ms at ff_hot at 36 dB, and after 1.3 to 1.7 ms at 12 dB. These
-are model figures. On the channel the sequencer's fast mode shortens the same
-recovery to the settling row above.
+Limitations and what was not run
+--------------------------------
+
+- The supply current is specified at typical only. The other corners are
+  measured and shown, and not judged.
+- Mismatch is sampled in CI on the offset only. The slow corner and the tone
+  case were sampled outside CI, at tt and at ss_hot only.
+- Noise is a small-signal estimate from ``.noise`` in slow mode. No noise of
+  the clocked sequencer or of fast mode is estimated.
+- The offset, fn and thd benches ran at three crossings of supply and
+  temperature outside CI. The other benches did not.
+- The gain, bandwidth, hp, settling and noise curves are drawn at tt only.
+- The model records ran on block parameters from the schematic, not from the
+  extracted core.
+- count is read at each start and is not synchronised, so it must not change
+  while the gain pins do.
+- A change of the gain pins with a signal present leaves a residue that the
+  exit steps shrink, and tone_settling holds it to 500 µs at every corner.
+  Larger tones than 5 mV peak at the input were not run.
+- These block budgets of the plan are still missed, and no row holds them
+  (signoff/pending): the pseudo-resistor gates reach their followers' floor in
+  fast mode with the output at a rail, the per-pair swing is 23.2 to 23.4 mV
+  against 22 mV, the fast pseudo-resistance is 8.8 to 15 MΩ against about
+  30 MΩ, the OTA's 1/f corner is 7.9 to 15.8 kHz against 2 kHz, the isolated
+  p-wells' leakage is not in any netlist, the integrator's output common mode
+  has no row, and the injector's resistor arrays have no end dummies.

@@ -77,8 +77,8 @@ reasoning and the model's comparison of schedules.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of c878680 on
-2026-12-23 between 08:05 and 08:34 UTC. The servo core (pbs_integrator,
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 1539469 on
+2026-12-23 between 11:40 and 12:05 UTC. The servo core (pbs_integrator,
 pbs_pseudores, pbs_replica, pbs_injector) was simulated from its extracted
 layout with coupling capacitance, and the bias, gain network and OTA from their
 schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
@@ -103,15 +103,22 @@ doc/datasheet.rst gives every corner.
 | Phase margin, replica bias loop, worst mode (stability_replica) | ≥ 45° | 86° |
 | Start-up from a 10 µs ramp, codes 0 and 4 | ≤ 1000 µs | 95 µs |
 | Model against transistors, slow corner, worst code | ≤ 15 % | 2.8 % |
+| Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.6 Hz |
 | THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
 
 The worst corners are in the datasheet. The replica loop's margin is lowest in
 fast mode at ff_hot (55.8°), and the tone case is slowest at ss_hot (285 µs).
-The logic rows come from the same run: the self-checking bench compared 4643
+The logic rows come from the same run: the self-checking bench compared 7084
 cycles with no failure, the Icarus reset test found no unknown output, and the
 stock flow routed pbs_ctrl on sky130hd with no violation, 3197 ns of setup slack
 at the slow corner and 0.064 ns of hold slack at the fast corner, both with a
 5 % derate.
+
+The model bench of the same run prints the model's own figures beside these.
+At tt the model gives 10.9 mV of offset (|mean| + 3σ of 30 samples of its
+block decks) against 10.0 mV, 10.1 µVrms of noise against 10.2 µVrms, and
+73 µs and up to 198 µs of settling without and with the tone against 69 µs and
+212 µs. The datasheet has every corner and how far apart they are.
 
 ![Differential output from power-up at tt](doc/fn_tt.png)
 
@@ -137,7 +144,9 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 | `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make tables` | sweeps gm/ID, gm/gds, current density and fT of the four core devices at every corner into `build/sizing/` |
-| `make model-records` | 50 ms slow-mode records of the model at every corner, in `build/model/` |
+| `make model-records` | the model's 50 ms records at every corner, in `build/model/`, drawn into doc/model_records.png |
+| `make curves` | the gain, settling and noise curves of the datasheet at tt, into doc/ |
+| `make datasheet-tables` | doc/results.rst, the datasheet's tables, from the last whole sign-off run |
 | `signoff sim signoff/putbackservo.toml BENCH --corner tt` | one bench at one corner, while designing |
 | `signoff run signoff/pbs_integrator.toml` | one drawn block: DRC, LVS and its own row (likewise pbs_injector, pbs_pseudores, pbs_replica) |
 
@@ -151,18 +160,21 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
 corners of the specification, with the servo core extracted from its layout,
 holds each figure to the locked limits and to the project's own rows
-(tone_settling, offset_corners, stability_replica), and plants the faults of
+(tone_settling, offset_corners, stability_replica, model_corner), and plants the faults of
 tests/faults/ in copies. The skipped exit steps are planted twice: the logic
 bench catches them in every run, and the tone rows catch them under
 `--release`, because rerunning the tone bench at every corner, sign and phase
-takes about 13 minutes. A clean-clone `.ci/run` of 24c7d92 took 1157 s on 8
-cores, and one of c878680, in which that entry still ran in every run, 1768 s. Each drawn block has a configuration of its own
+takes about 13 minutes. The integrator capacitor slip is also planted twice,
+against the hp bench and against the model's own corner (model_corner). A
+clean-clone `.ci/run` of 1539469 took 1523 s on 8 cores, with the spec check
+in 874 s and the five faults, all caught, in 566 s. Each drawn block has a
+configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
 configuration plants the layout fault. Only a last line of SIGNOFF PASS is
 signed off. What is not built yet or not met stands in signoff/pending, which
-the test command prints: the model's offset and noise equations and the
-block-level budgets of the plan that are still missed.
+the test command prints. It now holds only the block-level budgets of the plan
+that are still missed.
 
 ## Tree
 
