@@ -9,7 +9,6 @@ decks at the same corner.
 import dataclasses
 import json
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -29,18 +28,7 @@ BAND = 0.050
 
 
 def transistor_corners(workdir, header, netlist):
-    with open(os.path.join(ROOT, "benches", "hp.sp")) as handle:
-        lines = handle.read().splitlines()
-    channel = os.path.join(ROOT, "circuits", "pbs_channel.spice")
-    body = [lines[0], f".include {header}", f".include {netlist}", f".include {channel}"]
-    body += [line for line in lines[1:] if "circuits/pbs_channel.spice" not in line]
-    with open(os.path.join(workdir, "hp.sp"), "w") as handle:
-        handle.write("\n".join(body) + "\n")
-    result = subprocess.run(["ngspice", "-b", "hp.sp"], cwd=workdir, capture_output=True, text=True)
-    with open(os.path.join(workdir, "hp.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
-        raise extract.ExtractError("transistor hp deck failed, see hp.log")
+    extract.channel_bench(workdir, "hp", header, netlist)
     corners = []
     for code in CODES:
         record = measure.read_wrdata(os.path.join(workdir, f"hp{code}.dat"))

@@ -663,30 +663,35 @@ def noise_parameters(workdir, header, netlist, model_parameters=None):
                            notes=notes)
 
 
+def channel_bench(workdir, bench, header, netlist):
+    """Run benches/<bench>.sp on the given header and netlist in workdir."""
+    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
+        lines = handle.read().splitlines()
+    channel = os.path.join(ROOT, "circuits", "pbs_channel.spice")
+    body = [lines[0], f".include {header}", f".include {netlist}", f".include {channel}"]
+    body += [line for line in lines[1:] if "circuits/pbs_channel.spice" not in line]
+    with open(os.path.join(workdir, f"{bench}.sp"), "w") as handle:
+        handle.write("\n".join(body) + "\n")
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        kit.spiceinit(workdir)
+    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(workdir, f"{bench}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0 or "Error" in log:
+        raise ExtractError(f"transistor {bench} deck failed, see {bench}.log")
+
+
 def transistor_noise(workdir, header, netlist):
     """The channel's noise bench on the same header and netlist.
 
     Returns its frequency grid, output density, gain at 10 kHz and vn_uvrms,
     the output integrated from 100 Hz to 100 kHz over that gain, in uV.
     """
-    with open(os.path.join(ROOT, "benches", "noise.sp")) as handle:
-        lines = handle.read().splitlines()
-    channel = os.path.join(ROOT, "circuits", "pbs_channel.spice")
-    body = [lines[0], f".include {header}", f".include {netlist}", f".include {channel}"]
-    body += [line for line in lines[1:] if "circuits/pbs_channel.spice" not in line]
-    with open(os.path.join(workdir, "noise.sp"), "w") as handle:
-        handle.write("\n".join(body) + "\n")
-    if not os.environ.get("SPICE_USERINIT_DIR"):
-        kit.spiceinit(workdir)
     for name in ("noise.dat", "noise_gain.dat"):
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
-    result = subprocess.run(["ngspice", "-b", "noise.sp"], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(workdir, "noise.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "Error" in log:
-        raise ExtractError("transistor noise deck failed, see noise.log")
+    channel_bench(workdir, "noise", header, netlist)
     freq, density = noise_density(workdir, "noise", "onoise_spectrum", span=(100.0, 100e3))
     try:
         gain = float(measure.read_wrdata(os.path.join(workdir, "noise_gain.dat"))["gain"][0])

@@ -7,25 +7,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
 import extract  # noqa: E402
-from pbs_model import Channel, Parameters, exit_modes, exit_schedule, gain_change, nominal_gain  # noqa: E402
-
-
-def parameters(**changes):
-    values = dict(
-        rin=[160e3, 80e3, 40e3, 20e3, 10e3],
-        rf=640e3,
-        cf=1e-16,
-        c_vg=1e-16,
-        ota_gain=1e7,
-        ota_gbw=1e12,
-        ota_p2=1e14,
-        r_slow=1.2e9,
-        r_fast=30e6,
-        c_int=10e-12,
-        gm=[15.6e-6] * 5,
-    )
-    values.update(changes)
-    return Parameters(**values)
+from channel_parameters import parameters  # noqa: E402
+from pbs_model import Channel, exit_modes, exit_schedule, gain_change, nominal_gain  # noqa: E402
 
 
 def test_nominal_gain_codes():
@@ -116,7 +99,6 @@ def test_gain_change_sign_follows_offset(offset):
 def test_gain_change_clips():
     _, vout = gain_change(4.0, 64.0, 0.04, lambda t: 10.0, 1e-4)
     assert np.max(vout) == pytest.approx(1.4)
-
 
 
 def test_exit_modes_start_late():
