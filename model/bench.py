@@ -101,7 +101,7 @@ def main():
                             transistor_nv_rthz=(np.asarray(transistor["density"]) / transistor["gain"]
                                                 * 1e9).tolist(),
                             shares_uvrms={name: value * 1e6 for name, value in shares.items()})
-    show("vn_uvrms", model.input_noise_vrms(noise) * 1e6)
+    show("vn_uvrms", shares["total"] * 1e6)
     show("vn_transistor_uvrms", transistor["vn_uvrms"])
 
     # TIME-VARYING SERVO

@@ -374,6 +374,14 @@ def offset_samples(workdir, header, netlist, samples=OFFSET_SAMPLES):
     return figures
 
 
+def injector_point(swing, difference, rin, code):
+    """Injector input difference whose current cancels 40 mV through rin."""
+    needed_current = INPUT_DC / rin
+    if needed_current > np.max(np.abs(difference)):
+        raise ExtractError(f"injector cannot carry {needed_current:.3g} A at code {code}")
+    return float(measure.crossing(swing, difference, needed_current))
+
+
 def checked(name, figures, keys):
     """Raise unless every key is in figures and finite."""
     missing = [key for key in keys if key not in figures]
@@ -408,13 +416,8 @@ def parameters(workdir):
     rin = [rf / network[f"x_gain{code}"] for code in range(5)]
     # Injector slope at the current that cancels 40 mV at each code
     slope = np.gradient(difference, swing)
-    gm = []
-    for code in range(5):
-        needed_current = INPUT_DC / rin[code]
-        if needed_current > np.max(np.abs(difference)):
-            raise ExtractError(f"injector cannot carry {needed_current:.3g} A at code {code}")
-        point = measure.crossing(swing, difference, needed_current)
-        gm.append(float(np.interp(point, swing, slope)))
+    points = [injector_point(swing, difference, rin[code], code) for code in range(5)]
+    gm = [float(np.interp(point, swing, slope)) for point in points]
     # Phase at GBW is -90 - atan(GBW / p2) once the first pole is far below
     excess = min(max(-ota["x_phase"] - 90.0, 0.1), 89.9)
     second_pole = ota["x_gbw"] / np.tan(np.radians(excess))
@@ -433,6 +436,7 @@ def parameters(workdir):
         r_steps=resistance[2:],
         lag=lag,
         int_gain=integrator["x_a_int"],
+        injector_swing=points,
         notes=dict(ota_phase_at_gbw=ota["x_phase"]),
     )
 
@@ -613,24 +617,24 @@ def noise_parameters(workdir, header, netlist, model_parameters=None):
         if os.path.exists(path):
             os.remove(path)
 
-    # Code 4 input resistance and feedback resistance
+    # Code 4 input and feedback resistance, and the injector's input difference
     if model_parameters is None:
         network = run(workdir, "noise_gainnet", GAINNET, header, netlist)
+        checked("noise_gainnet", network, [f"x_gain{NOISE_CODE}", "x_rf"])
         for key in (f"x_gain{NOISE_CODE}", "x_rf"):
-            if key not in network or not np.isfinite(network[key]) or network[key] <= 0:
-                raise ExtractError(f"noise_gainnet: {key} missing or not a positive number")
+            if network[key] <= 0:
+                raise ExtractError(f"noise_gainnet: {key} is not positive")
         rf = network["x_rf"]
         rin = rf / network[f"x_gain{NOISE_CODE}"]
+        swing, difference = injector_curve(workdir, header, netlist)
+        point = injector_point(swing, difference, rin, NOISE_CODE)
     else:
         rf = model_parameters.rf
         rin = model_parameters.rin[NOISE_CODE]
-
-    # Injector at the difference that cancels 40 mV at code 4
-    swing, difference = injector_curve(workdir, header, netlist)
+        if len(model_parameters.injector_swing) != 5:
+            raise ExtractError("the injector's input difference at each code is missing")
+        point = model_parameters.injector_swing[NOISE_CODE]
     needed_current = INPUT_DC / rin
-    if needed_current > np.max(np.abs(difference)):
-        raise ExtractError(f"injector cannot carry {needed_current:.3g} A at code {NOISE_CODE}")
-    point = measure.crossing(swing, difference, needed_current)
 
     resistor = run(workdir, "noise_network", NETWORK_NOISE.replace("{grid}", NOISE_GRID), header, netlist)
     run(workdir, "noise_ota", OTA_NOISE.replace("{grid}", NOISE_GRID), header, netlist)

@@ -40,6 +40,7 @@ class Parameters:
     r_steps: list = field(default_factory=list)   # pseudo-resistance of exit steps 1 to 3
     lag: list = field(default_factory=list)       # replica loop time constant entering each of MODES
     int_gain: float = 0.0      # integrator differential DC gain
+    injector_swing: list = field(default_factory=list)   # injector input difference at each code's offset current
     notes: dict = field(default_factory=dict)
 
 
@@ -86,7 +87,7 @@ class Channel:
         return float(freq[below[0]])
 
     # SERVO
-    def servo_corner(self, code, fast=False):
+    def corner_of(self, code, resistance):
         """f_HP = Rf * Gm / (2 pi R C).
 
         The integrator output drives the injector, whose current enters the
@@ -94,16 +95,18 @@ class Channel:
         Rf * Gm / (s R C) whatever the input resistor.
         """
         p = self.p
-        resistance = p.r_fast if fast else p.r_slow
         return float(p.rf * p.gm[code] / (2 * np.pi * resistance * p.c_int))
 
+    def servo_corner(self, code, fast=False):
+        """The corner in slow mode, or in fast mode."""
+        return self.corner_of(code, self.p.r_fast if fast else self.p.r_slow)
+
     def corners(self, code):
-        """Servo corner in each of MODES, the same equation with each mode's R."""
+        """The corner in each of MODES."""
         p = self.p
         if len(p.r_steps) != 3:
             raise ValueError("the exit steps' resistances are missing")
-        resistance = [p.r_fast] + list(p.r_steps) + [p.r_slow]
-        return [float(p.rf * p.gm[code] / (2 * np.pi * r * p.c_int)) for r in resistance]
+        return [self.corner_of(code, r) for r in [p.r_fast] + list(p.r_steps) + [p.r_slow]]
 
     # OFFSET
     def loop_gain_dc(self, code=4):
@@ -233,11 +236,11 @@ def exit_modes(count, start=0.0, clock_hz=CLOCK_HZ, step_clocks=STEP_CLOCKS):
     return mode_at
 
 
-def exit_schedule(count, corners, clock_hz=CLOCK_HZ, step_clocks=STEP_CLOCKS, start=0.0):
+def exit_schedule(count, corners, clock_hz=CLOCK_HZ, step_clocks=STEP_CLOCKS):
     """Servo corner against time, corners given for each of MODES in Hz."""
     if len(corners) != 5:
         raise ValueError("corners must be fast, three exit steps and slow")
-    mode_at = exit_modes(count, start, clock_hz, step_clocks)
+    mode_at = exit_modes(count, 0.0, clock_hz, step_clocks)
     return lambda time: corners[mode_at(time)]
 
 

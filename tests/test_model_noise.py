@@ -188,7 +188,9 @@ def test_fake_decks_give_the_figures(tmp_path, monkeypatch):
 
 def test_model_parameters_replace_the_network_deck(tmp_path, monkeypatch):
     fake_decks(monkeypatch, figures=dict(noise_gainnet={}))
-    noise = extract.noise_parameters(str(tmp_path), "header.spice", "cells.spice", model_parameters=parameters())
+    swing = [0.04 / rin / 15.6e-6 for rin in (160e3, 80e3, 40e3, 20e3, 10e3)]
+    noise = extract.noise_parameters(str(tmp_path), "header.spice", "cells.spice",
+                                     model_parameters=parameters(injector_swing=swing))
     assert noise.notes["injector_current"] == pytest.approx(0.04 / 10e3, rel=1e-9)
 
 
