@@ -209,8 +209,10 @@ now covers them:
      - The transistor benches include the lag. The model's time-varying
        servo now moves the corner towards each mode's value in log, with the
        time constant that a replica block transient gives on entering that
-       mode (3, 15, 22, 51 and 124 µs for fast, the three steps and slow at
-       tt, schematic).
+       mode (2.4, 18.8, 27.2, 63.7 and 149 µs for fast, the three steps and
+       slow at tt, servo core extracted, in
+       ``signoff sim signoff/putbackservo.toml model --corner tt`` of
+       2026-12-23 12:30 UTC).
      - tone bench on transistors; model bench at every corner
        (tone_t_settle_us beside the tone bench's figure)
    * - DR-19

@@ -47,7 +47,8 @@ now adds the delay and the replica's lag (design review DR-18) and prints
 t_settle_us and tone_t_settle_us at every corner, timed as the settle and tone
 benches time them. At tt (`signoff sim signoff/putbackservo.toml model --corner
 tt`, 2026-12-23 09:52 UTC, servo core extracted) it gives 72.6 µs without the
-tone and 162 to 198 µs with it, where the benches give 69 µs and 91 to 212 µs.
+tone and 162 to 198 µs with it, where the settle and tone benches gave 69 µs
+and 91 to 212 µs at tt in the clean-clone sign-off run of 1539469.
 Fast mode only has to carry the DC change, which the settle bench shows done
 within 62 to 81 µs at count 100. A count of 100 leaves the exit to start
 400 µs after the change, so the tone case would have about 100 µs left. The

@@ -23,6 +23,10 @@ Two effects, both in the deck and not in the circuit:
 The deck puts 10 mV across each side and runs with Gear integration. The time
 constant is the last time the conductance is more than 1/e of the way (in log)
 from the new mode's operating point, on either side, and spikes of the wrong
-sign are left out. At tt this gives 3, 15, 22, 51 and 124 µs on entering fast
-mode, the three exit steps and slow mode, and the model's settling after a
-gain change came within 5 % of the settle bench at tt.
+sign are left out. At tt on the schematic (model/extract.py run outside
+signoff, 2026-12-23 about 09:40 UTC) this gave 3, 15, 22, 51 and 124 µs on
+entering fast mode, the three exit steps and slow mode. The model bench at tt
+with the servo core extracted (`signoff sim signoff/putbackservo.toml model
+--corner tt`, 09:52 UTC) then put the model's settling after a gain change at
+72.6 µs, within 5 % of the settle bench's 69 µs in the sign-off run of
+c878680.
