@@ -25,28 +25,29 @@ TONE_FREQ = 10e3
 BAND = 0.050
 OFFSET_STEPS = [(0.0, 0.04), (10e-3, -0.04), (20e-3, 0.02), (30e-3, -0.02), (40e-3, 0.0)]
 KEEP = 4                   # every fourth point, 1 us apart, goes to the file
+TIME = np.arange(0.0, DURATION, STEP)
+
+
+def slow_mode(model, vin):
+    """Output at 36 dB in slow mode for the input vin on TIME."""
+    gain = np.full_like(TIME, nominal_gain(4))
+    corner = model.servo_corner(4)
+    return servo_loop(TIME, vin, gain, lambda t: corner, 0.0)
 
 
 def slow_step(model):
-    time = np.arange(0.0, DURATION, STEP)
-    vin = extract.INPUT_DC + TONE * np.sin(2 * np.pi * TONE_FREQ * time)
-    gain = np.full_like(time, nominal_gain(4))
-    corner = model.servo_corner(4)
-    return time, servo_loop(time, vin, gain, lambda t: corner, 0.0)
+    return slow_mode(model, extract.INPUT_DC + TONE * np.sin(2 * np.pi * TONE_FREQ * TIME))
 
 
 def gain_change(model):
-    return sequencer_change(model, extract.INPUT_DC, DURATION, tone=TONE, step=STEP, lead=0.0)
+    return sequencer_change(model, extract.INPUT_DC, DURATION, tone=TONE, step=STEP, lead=0.0)[1]
 
 
 def offset_steps(model):
-    time = np.arange(0.0, DURATION, STEP)
-    vin = np.zeros_like(time)
+    vin = np.zeros_like(TIME)
     for start, level in OFFSET_STEPS:
-        vin[time >= start] = level
-    gain = np.full_like(time, nominal_gain(4))
-    corner = model.servo_corner(4)
-    return time, servo_loop(time, vin, gain, lambda t: corner, 0.0)
+        vin[TIME >= start] = level
+    return slow_mode(model, vin)
 
 
 def recovery(time, vout, start, stop):
@@ -66,9 +67,10 @@ def main():
     workdir = os.path.join(extract.ROOT, "build", "model", f"records_{corner}")
     model = Channel(extract.parameters(workdir))
 
-    time, slow = slow_step(model)
-    _, change = gain_change(model)
-    _, steps = offset_steps(model)
+    time = TIME
+    slow = slow_step(model)
+    change = gain_change(model)
+    steps = offset_steps(model)
     print(f"{corner}: slow corner {model.servo_corner(4):.1f} Hz at 36 dB")
     print(f"  offset step with the tone: within 50 mV after {recovery(time, slow, 0.0, DURATION) * 1e3:.2f} ms")
     print(f"  gain change with the tone: within 50 mV after {recovery(time, change, 0.0, DURATION) * 1e3:.3f} ms")
