@@ -167,7 +167,10 @@ bench catches them in every run, and the tone rows catch them under
 takes about 13 minutes. The integrator capacitor slip is also planted twice,
 against the hp bench and against the model's own corner (model_corner). A
 clean-clone `.ci/run` of 1539469 took 1523 s on 8 cores, with the spec check
-in 874 s and the five faults, all caught, in 566 s. Each drawn block has a
+in 874 s and the five faults, all caught, in 566 s. One of 9a81b31, with the
+same benches and figures, took 1979 s (spec 1201 s, faults 667 s), because
+every bench ran 1.3 to 1.7 times longer, so the run time stands in
+signoff/pending. Each drawn block has a
 configuration of its own
 (signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
 block alone are judged at tt, ss_cold and ff_hot, and the integrator's
