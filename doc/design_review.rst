@@ -163,9 +163,8 @@ its extracted layout and the bias, gain network and OTA from their schematics.
        leakage as the stacks.
      - well_leakage block deck: 10.4 pA a pocket against a 66 pA follower
        sink at ff_hot (ratio 0.16), 0.012 at ss_hot and 0.002 at tt. The
-       kit's junction reads no current in ngspice once its anode is above
-       ground, so it is run across the whole supply and cannot be placed in
-       the circuit. Open in signoff/pending.
+       junctions are placed on every pocket and their shift measured in
+       DR-28.
 
 Review of the exit steps
 ------------------------
@@ -230,6 +229,40 @@ now covers them:
      - The note now states eight phases, the time origin and the missing
        synchroniser delay.
      - model/exit_schedule.py
+
+Review of the landed channel
+----------------------------
+
+A review of the landed channel found two cases that no run held. Figures of
+DR-28 come from ``benches/blocks/pocket_junctions.py`` run on the extracted
+pbs_pseudores and pbs_replica (2026-12-23, 16:40 UTC).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-28
+     - DR-15 held the pocket junctions out of every netlist because the
+       junction seemed to read no current above ground. That is true of an
+       instance of the combined library's subcircuit, which reads exactly
+       zero once its anode is above ground. The kit's model card placed as a
+       ``d`` element reads 9.5 pA at ff_hot with its anode at 0.9 V.
+     - margin of c at ff_hot
+     - None needed. With a ``d`` element on each of the 33 pockets (32 pairs
+       and the replica), cathode at vdd, the slow pseudo-resistance rises by
+       0.134 % at ff_hot, 0.010 % at ss_hot, 0.006 % at tt and 0.002 % at
+       ss_cold, and the fast one moves by 0.001 % or less. The replica's
+       pocket leaks as much as each pair's, so the bias loop takes up most of
+       it. The junctions have no device in the layout for LVS to match, so
+       they stay out of the simulated netlists, and the item is closed with
+       this shift.
+     - pocket_junctions.py at every corner, against the same deck with the
+       junctions at zero area (1283.4 against 1285.1 Mohm at ff_hot)
 
 Changes after the review
 ------------------------

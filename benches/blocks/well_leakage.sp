@@ -21,10 +21,12 @@ xrep vdd vss ib 0 0 0 0 vbias vbias vbp pbs_replica
 xres vdd vss ap bp an bn vbias vbp pbs_pseudores
 
 * POCKET JUNCTION
-* The kit's junction reads no current in this ngspice once its anode is above
-* ground, so it is biased here across the whole supply. Its reverse current
-* has saturated well before that, so this is the leakage that a pocket at its
-* gate node's voltage sees, or a little more.
+* The combined library's subcircuit of this junction reads exactly zero once
+* its anode is above ground, so it is biased here across the whole supply.
+* Its reverse current has saturated well before that, so this is the leakage
+* of a pocket at its gate node's voltage, or a little more (9.5 pA against
+* 10.4 pA at ff_hot with the kit's model card at 0.9 V). pocket_junctions.py
+* places that card as `d` elements on every pocket.
 vpocket pocket 0 0
 xjunction pocket vdd sky130_fd_pr__model__parasitic__diode_pw2dn area={pocket_area} perim={pocket_perim}
 
