@@ -1,35 +1,9 @@
 gain error at 10 kHz for each gain code, slow mode, 40 mV input DC
 .include $ROOT/circuits/pbs_channel.spice
+.include $ROOT/benches/slow_mode.inc
 
 .param code=0
 .param vin_dc=0.04
-
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-ibias vdd ibias dc 10u
-
-* SOURCE, 100 OHM PER SIDE
-vip srcp 0 dc {vdd/2 + vin_dc/2} ac 0.5
-vin srcn 0 dc {vdd/2 - vin_dc/2} ac 0.5 180
-rsp srcp inp 100
-rsn srcn inn 100
-
-* GAIN PINS AND MODE
-vsel0 sel0 0 {code == 0 ? vdd : 0}
-vsel1 sel1 0 {code == 1 ? vdd : 0}
-vsel2 sel2 0 {code == 2 ? vdd : 0}
-vsel3 sel3 0 {code == 3 ? vdd : 0}
-vsel4 sel4 0 {code == 4 ? vdd : 0}
-vfast fast 0 0
-vstep1 step1 0 0
-vstep2 step2 0 0
-vstep3 step3 0 0
-
-* ADC LOAD
-clp outp 0 2p
-cln outn 0 2p
-
-xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 pbs_channel
 
 .control
 set num_threads=1
