@@ -235,7 +235,7 @@ Review of the landed channel
 
 A review of the landed channel found two cases that no run held. Figures of
 DR-28 come from ``benches/blocks/pocket_junctions.py`` run on the extracted
-pbs_pseudores and pbs_replica (2026-12-23, 16:40 UTC).
+pbs_pseudores and pbs_replica (2026-12-23, 16:05 UTC).
 
 .. list-table::
    :header-rows: 1
