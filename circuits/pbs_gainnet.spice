@@ -224,175 +224,4 @@ xdp4a b4 sel4 vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l={ldr} ad={0.29*wdp} as={
 xdn4b g4 b4 vss vss sky130_fd_pr__nfet_01v8 w={wdn} l={ldr} ad={0.29*wdn} as={0.29*wdn} pd={2*wdn+0.58} ps={2*wdn+0.58}
 xdp4b g4 b4 vdd vdd sky130_fd_pr__pfet_01v8 w={wdp} l={ldr} ad={0.29*wdp} as={0.29*wdp} pd={2*wdp+0.58} ps={2*wdp+0.58}
 
-* WIRE LOADS
-* Taps and gate drives carry a routed wire, resistor joints only a short jumper.
-cw_t1p t1p vss 4f
-cw_t2p t2p vss 4f
-cw_s3p1 s3p1 vss 1f
-cw_t3p t3p vss 4f
-cw_s4p1 s4p1 vss 1f
-cw_s4p2 s4p2 vss 1f
-cw_s4p3 s4p3 vss 1f
-cw_t4p t4p vss 4f
-cw_s5p1 s5p1 vss 1f
-cw_s5p2 s5p2 vss 1f
-cw_s5p3 s5p3 vss 1f
-cw_s5p4 s5p4 vss 1f
-cw_s5p5 s5p5 vss 1f
-cw_s5p6 s5p6 vss 1f
-cw_s5p7 s5p7 vss 1f
-cw_t5p t5p vss 4f
-cw_t1n t1n vss 4f
-cw_t2n t2n vss 4f
-cw_s3n1 s3n1 vss 1f
-cw_t3n t3n vss 4f
-cw_s4n1 s4n1 vss 1f
-cw_s4n2 s4n2 vss 1f
-cw_s4n3 s4n3 vss 1f
-cw_t4n t4n vss 4f
-cw_s5n1 s5n1 vss 1f
-cw_s5n2 s5n2 vss 1f
-cw_s5n3 s5n3 vss 1f
-cw_s5n4 s5n4 vss 1f
-cw_s5n5 s5n5 vss 1f
-cw_s5n6 s5n6 vss 1f
-cw_s5n7 s5n7 vss 1f
-cw_t5n t5n vss 4f
-cw_rfp1 rfp1 vss 1f
-cw_rfp2 rfp2 vss 1f
-cw_rfp3 rfp3 vss 1f
-cw_rfp4 rfp4 vss 1f
-cw_rfp5 rfp5 vss 1f
-cw_rfp6 rfp6 vss 1f
-cw_rfp7 rfp7 vss 1f
-cw_rfp8 rfp8 vss 1f
-cw_rfp9 rfp9 vss 1f
-cw_rfp10 rfp10 vss 1f
-cw_rfp11 rfp11 vss 1f
-cw_rfp12 rfp12 vss 1f
-cw_rfp13 rfp13 vss 1f
-cw_rfp14 rfp14 vss 1f
-cw_rfp15 rfp15 vss 1f
-cw_rfp16 rfp16 vss 1f
-cw_rfp17 rfp17 vss 1f
-cw_rfp18 rfp18 vss 1f
-cw_rfp19 rfp19 vss 1f
-cw_rfp20 rfp20 vss 1f
-cw_rfp21 rfp21 vss 1f
-cw_rfp22 rfp22 vss 1f
-cw_rfp23 rfp23 vss 1f
-cw_rfp24 rfp24 vss 1f
-cw_rfp25 rfp25 vss 1f
-cw_rfp26 rfp26 vss 1f
-cw_rfp27 rfp27 vss 1f
-cw_rfp28 rfp28 vss 1f
-cw_rfp29 rfp29 vss 1f
-cw_rfp30 rfp30 vss 1f
-cw_rfp31 rfp31 vss 1f
-cw_rfp32 rfp32 vss 1f
-cw_rfp33 rfp33 vss 1f
-cw_rfp34 rfp34 vss 1f
-cw_rfp35 rfp35 vss 1f
-cw_rfp36 rfp36 vss 1f
-cw_rfp37 rfp37 vss 1f
-cw_rfp38 rfp38 vss 1f
-cw_rfp39 rfp39 vss 1f
-cw_rfp40 rfp40 vss 1f
-cw_rfp41 rfp41 vss 1f
-cw_rfp42 rfp42 vss 1f
-cw_rfp43 rfp43 vss 1f
-cw_rfp44 rfp44 vss 1f
-cw_rfp45 rfp45 vss 1f
-cw_rfp46 rfp46 vss 1f
-cw_rfp47 rfp47 vss 1f
-cw_rfp48 rfp48 vss 1f
-cw_rfp49 rfp49 vss 1f
-cw_rfp50 rfp50 vss 1f
-cw_rfp51 rfp51 vss 1f
-cw_rfp52 rfp52 vss 1f
-cw_rfp53 rfp53 vss 1f
-cw_rfp54 rfp54 vss 1f
-cw_rfp55 rfp55 vss 1f
-cw_rfp56 rfp56 vss 1f
-cw_rfp57 rfp57 vss 1f
-cw_rfp58 rfp58 vss 1f
-cw_rfp59 rfp59 vss 1f
-cw_rfp60 rfp60 vss 1f
-cw_rfp61 rfp61 vss 1f
-cw_rfp62 rfp62 vss 1f
-cw_rfp63 rfp63 vss 1f
-cw_rfn1 rfn1 vss 1f
-cw_rfn2 rfn2 vss 1f
-cw_rfn3 rfn3 vss 1f
-cw_rfn4 rfn4 vss 1f
-cw_rfn5 rfn5 vss 1f
-cw_rfn6 rfn6 vss 1f
-cw_rfn7 rfn7 vss 1f
-cw_rfn8 rfn8 vss 1f
-cw_rfn9 rfn9 vss 1f
-cw_rfn10 rfn10 vss 1f
-cw_rfn11 rfn11 vss 1f
-cw_rfn12 rfn12 vss 1f
-cw_rfn13 rfn13 vss 1f
-cw_rfn14 rfn14 vss 1f
-cw_rfn15 rfn15 vss 1f
-cw_rfn16 rfn16 vss 1f
-cw_rfn17 rfn17 vss 1f
-cw_rfn18 rfn18 vss 1f
-cw_rfn19 rfn19 vss 1f
-cw_rfn20 rfn20 vss 1f
-cw_rfn21 rfn21 vss 1f
-cw_rfn22 rfn22 vss 1f
-cw_rfn23 rfn23 vss 1f
-cw_rfn24 rfn24 vss 1f
-cw_rfn25 rfn25 vss 1f
-cw_rfn26 rfn26 vss 1f
-cw_rfn27 rfn27 vss 1f
-cw_rfn28 rfn28 vss 1f
-cw_rfn29 rfn29 vss 1f
-cw_rfn30 rfn30 vss 1f
-cw_rfn31 rfn31 vss 1f
-cw_rfn32 rfn32 vss 1f
-cw_rfn33 rfn33 vss 1f
-cw_rfn34 rfn34 vss 1f
-cw_rfn35 rfn35 vss 1f
-cw_rfn36 rfn36 vss 1f
-cw_rfn37 rfn37 vss 1f
-cw_rfn38 rfn38 vss 1f
-cw_rfn39 rfn39 vss 1f
-cw_rfn40 rfn40 vss 1f
-cw_rfn41 rfn41 vss 1f
-cw_rfn42 rfn42 vss 1f
-cw_rfn43 rfn43 vss 1f
-cw_rfn44 rfn44 vss 1f
-cw_rfn45 rfn45 vss 1f
-cw_rfn46 rfn46 vss 1f
-cw_rfn47 rfn47 vss 1f
-cw_rfn48 rfn48 vss 1f
-cw_rfn49 rfn49 vss 1f
-cw_rfn50 rfn50 vss 1f
-cw_rfn51 rfn51 vss 1f
-cw_rfn52 rfn52 vss 1f
-cw_rfn53 rfn53 vss 1f
-cw_rfn54 rfn54 vss 1f
-cw_rfn55 rfn55 vss 1f
-cw_rfn56 rfn56 vss 1f
-cw_rfn57 rfn57 vss 1f
-cw_rfn58 rfn58 vss 1f
-cw_rfn59 rfn59 vss 1f
-cw_rfn60 rfn60 vss 1f
-cw_rfn61 rfn61 vss 1f
-cw_rfn62 rfn62 vss 1f
-cw_rfn63 rfn63 vss 1f
-cw_g0 g0 vss 4f
-cw_g1 g1 vss 4f
-cw_g2 g2 vss 4f
-cw_g3 g3 vss 4f
-cw_g4 g4 vss 4f
-cw_b0 b0 vss 4f
-cw_b1 b1 vss 4f
-cw_b2 b2 vss 4f
-cw_b3 b3 vss 4f
-cw_b4 b4 vss 4f
-
 .ends pbs_gainnet

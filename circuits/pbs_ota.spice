@@ -70,19 +70,4 @@ xdb cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wcd} l={ll} ad={0.29*wcd} as=
 xqa ga nb vss vss sky130_fd_pr__nfet_01v8 w={wq} l={lq} ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58} $ 1 uA start-up sink, turns the second stage on with the loads off
 xqb gb nb vss vss sky130_fd_pr__nfet_01v8 w={wq} l={lq} ad={0.29*wq} as={0.29*wq} pd={2*wq+0.58} ps={2*wq+0.58} $ matched to xqa
 
-* WIRE LOADS
-cw_nb nb vss 5f
-cw_ncas ncas vss 5f
-cw_tail tail vss 8f
-cw_da da vss 5f
-cw_db db vss 5f
-cw_ga ga vss 5f
-cw_gb gb vss 5f
-cw_za za vss 3f
-cw_zb zb vss 3f
-cw_cms cms vss 5f
-cw_cta cta vss 5f
-cw_cmx cmx vss 5f
-cw_ctb ctb vss 5f
-
 .ends pbs_ota
