@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout core-png pytest signoff pending test sim model-records mismatch crossings curves datasheet-tables clean
+.PHONY: all tables cosim layout floorplan pytest signoff pending test sim model-records mismatch crossings curves datasheet-tables clean
 
 all: tables cosim layout
 
@@ -13,7 +13,7 @@ tables: $(BUILD)/sizing/gmid_nfet_01v8_lvt_tt.npz
 $(BUILD)/sizing/gmid_nfet_01v8_lvt_tt.npz: sizing/gmid_sweep.py sizing/kit.py
 	$(PYTHON) sizing/gmid_sweep.py --out $(BUILD)/sizing
 
-# SERVO CORE LAYOUT
+# LAYOUT
 # Each layout/pbs_*.py draws one block into build/gds.
 LAYOUT_BLOCKS := $(patsubst layout/%.py,%,$(wildcard layout/pbs_*.py))
 
@@ -25,8 +25,9 @@ $(BUILD)/gds/%.gds: layout/%.py layout/sky130_layout.py
 # The replica draws its pair with the pseudo-resistor's code.
 $(BUILD)/gds/pbs_replica.gds: layout/pbs_pseudores.py
 
-core-png: layout
-	$(PYTHON) layout/plot_core.py $(BUILD)/gds doc/core.png
+# Floorplan of the seven blocks, its picture and the wire loads between them
+floorplan: layout
+	$(PYTHON) layout/floorplan.py $(BUILD)/gds --png doc/channel.png
 
 # CONTROL LOGIC FOR D_COSIM
 cosim:

@@ -60,23 +60,26 @@ vprobe_rb vbn vbo dc 0 ac {rbv}
 iprobe_rb 0 vbn dc 0 ac {rbi}
 
 * WIRE LOADS
-cw_vcm vcm 0 20f
-cw_vsp vsp 0 10f
-cw_vsn vsn 0 10f
-cw_fp fp 0 15f
+* The same as pbs_channel's, from layout/floorplan.py.
 cw_fn fn 0 15f
-cw_sump sump 0 10f
-cw_sumn sumn 0 10f
-cw_intp intp 0 10f
-cw_intn intn 0 10f
-cw_vbn vbn 0 20f
-cw_vbp vbp 0 20f
-cw_ota_cm ota_cmo 0 5f
-cw_int_cm int_cmo 0 5f
+cw_fp fp 0 15f
+cw_ib_inj ib_inj 0 20f
+cw_ib_int ib_int 0 22f
 cw_ib_ota ib_ota 0 10f
-cw_ib_int ib_int 0 10f
-cw_ib_inj ib_inj 0 10f
-cw_ib_rep ib_rep 0 10f
+cw_ib_rep ib_rep 0 30f
+cw_int_cm int_cmo 0 6f
+cw_intn intn 0 11f
+cw_intp intp 0 11f
+cw_ota_cm ota_cmo 0 9f
+cw_outn outn 0 48f
+cw_outp outp 0 50f
+cw_sumn sumn 0 18f
+cw_sump sump 0 18f
+cw_vbn vbn 0 37f
+cw_vbp vbp 0 34f
+cw_vcm vcm 0 29f
+cw_vsn vsn 0 12f
+cw_vsp vsp 0 12f
 
 .control
 set num_threads=1

@@ -16,21 +16,26 @@ xint vdd vss sump sumn sump sumn intp intn vcm ib_int int_cm int_cm pbs_integrat
 xinj vdd vss intp intn fp fn ib_inj pbs_injector
 
 * WIRE LOADS
-cw_vcm vcm vss 20f
-cw_vsp vsp vss 10f
-cw_vsn vsn vss 10f
-cw_fp fp vss 15f
-cw_fn fn vss 15f
-cw_sump sump vss 10f
-cw_sumn sumn vss 10f
-cw_intp intp vss 10f
-cw_intn intn vss 10f
-cw_vbn vbn vss 20f
-cw_vbp vbp vss 20f
-cw_ota_cm ota_cm vss 5f
-cw_int_cm int_cm vss 5f
-cw_ib_ota ib_ota vss 10f
-cw_ib_int ib_int vss 10f
-cw_ib_inj ib_inj vss 10f
-cw_ib_rep ib_rep vss 10f
+* Written by layout/floorplan.py (make floorplan) from the pins of the seven
+* drawn blocks in its floorplan: the half-perimeter of each net's pins plus
+* 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
+cw_fn fn vss 15f $ 180 um
+cw_fp fp vss 15f $ 176 um
+cw_ib_inj ib_inj vss 20f $ 233 um
+cw_ib_int ib_int vss 22f $ 259 um
+cw_ib_ota ib_ota vss 10f $ 118 um
+cw_ib_rep ib_rep vss 30f $ 345 um
+cw_int_cm int_cm vss 6f $ 73 um
+cw_intn intn vss 11f $ 127 um
+cw_intp intp vss 11f $ 133 um
+cw_ota_cm ota_cm vss 9f $ 108 um
+cw_outn outn vss 48f $ 560 um
+cw_outp outp vss 50f $ 585 um
+cw_sumn sumn vss 18f $ 212 um
+cw_sump sump vss 18f $ 215 um
+cw_vbn vbn vss 37f $ 427 um
+cw_vbp vbp vss 34f $ 394 um
+cw_vcm vcm vss 29f $ 340 um
+cw_vsn vsn vss 12f $ 136 um
+cw_vsp vsp vss 12f $ 138 um
 .ends pbs_channel
