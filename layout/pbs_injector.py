@@ -17,9 +17,9 @@ DEVICES = {
     "source": ("pfet_01v8_lvt", dict(w=4, l=4, nf=4)),
     "mirror": ("pfet_01v8", dict(w=2, l=1, nf=5)),
     "half": ("pfet_01v8", dict(w=2.8, l=1, nf=1)),
-    "rdeg": ("res_high_po_1p41", dict(l=209, nx=2)),
-    "rsrc": ("res_high_po_0p69", dict(l=156, nx=5)),
-    "rtail": ("res_high_po_0p69", dict(l=78, nx=6)),
+    "rdeg": ("res_high_po_1p41", dict(l=209, nx=4)),  # 2 and a dummy at each end
+    "rsrc": ("res_high_po_0p69", dict(l=156, nx=7)),  # 5 and a dummy at each end
+    "rtail": ("res_high_po_0p69", dict(l=78, nx=8)),  # 6 and a dummy at each end
 }
 
 
@@ -95,7 +95,8 @@ class Unit:
 
 
 # RESISTOR ARRAYS
-# A generated resistor array turned by 90 degrees, so its resistors run along x
+# A generated resistor array turned by 90 degrees, so its resistors run along x.
+# Its outer two units are dummies.
 class Band:
     def __init__(self, cell, left, bottom, left_nets, right_nets):
         self.cell = cell
@@ -106,9 +107,12 @@ class Band:
         self.oy = snap(bottom - bx0)
         self.y1 = self.oy + bx1
         self.ring = outline(boxes(cell, LI))
-        metal = boxes(cell, MET1)
-        self.left_pads = sorted((self.turn(m) for m in metal if m[1] > 0), key=lambda m: m[1])
-        self.right_pads = sorted((self.turn(m) for m in metal if m[1] < 0), key=lambda m: m[1])
+        pads = sorted(boxes(cell, MET1))
+        self.dummy_pads = [pad for pad in pads if pad[0] in (pads[0][0], pads[-1][0])]
+        units = [pad for pad in pads if pad not in self.dummy_pads]
+        self.left_pads = sorted((self.turn(m) for m in units if m[1] > 0), key=lambda m: m[1])
+        self.right_pads = sorted((self.turn(m) for m in units if m[1] < 0), key=lambda m: m[1])
+        assert len(self.dummy_pads) == 4
         assert len(self.left_pads) == len(left_nets) == len(right_nets)
 
     def turn(self, box):
@@ -120,6 +124,15 @@ class Band:
 
     def place(self, drawing):
         drawing.cell.add(gdstk.Reference(self.cell, (self.ox, self.oy), rotation=math.pi / 2))
+
+        # Tie both ends of each dummy to the guard ring on li. The rings are on vss,
+        # so the dummies extract shorted and netgen drops them.
+        x0, y0, x1, y1 = self.ring
+        for pad in self.dummy_pads:
+            if pad[0] < (x0 + x1) / 2:
+                drawing.rect(LI, *self.turn((x0 + 0.085, pad[1], pad[0] + 0.1, pad[3])))
+            else:
+                drawing.rect(LI, *self.turn((pad[2] - 0.1, pad[1], x1 - 0.085, pad[3])))
 
 
 # CHANNEL
