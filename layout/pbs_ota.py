@@ -34,12 +34,13 @@ FINGERS = {                      # kind, width, length, dummy
 }
 
 # PASSIVES
+# Every resistor array has a dummy unit at each end.
 SENSE_SEGMENTS = 10              # series segments of each CMFB sensing resistor
 SENSE_LENGTH = 1077
 PASSIVES = {
-    "rsense": ("res_high_po_0p35", dict(l=round(SENSE_LENGTH / SENSE_SEGMENTS, 3), nx=2 * SENSE_SEGMENTS)),
-    "rdeg": ("res_high_po_0p35", dict(l=17.5, nx=2)),
-    "rnull": ("res_high_po_1p41", dict(w=1, l=5, nx=2)),
+    "rsense": ("res_high_po_0p35", dict(l=round(SENSE_LENGTH / SENSE_SEGMENTS, 3), nx=2 * SENSE_SEGMENTS + 2)),
+    "rdeg": ("res_high_po_0p35", dict(l=17.5, nx=4)),
+    "rnull": ("res_high_po_1p41", dict(w=1, l=5, nx=4)),
     "cmiller": ("cap_mim_m3_1", dict(w=30, l=30)),
     "cff": ("cap_mim_m3_1", dict(w=7, l=7)),
 }
@@ -265,14 +266,19 @@ def place_row(top, draw, fingers, plan, facing_up, edge, x0):
 
 
 # RESISTOR ARRAYS
-# Segment pads read back from a generated array, in placed coordinates.
+# Segment pads read back from a generated array, in placed coordinates. The
+# outer two units are dummies.
 class Array:
     def __init__(self, cell, origin, turned):
         self.cell, self.origin, self.turned = cell, origin, turned
-        metal = boxes(cell, MET1)
-        self.high = sorted((self.world(m) for m in metal if m[1] > 0), key=self.order)
-        self.low = sorted((self.world(m) for m in metal if m[1] < 0), key=self.order)
-        self.ring = self.world(outline(boxes(cell, LI)))
+        metal = sorted(boxes(cell, MET1))
+        outer = (metal[0][0], metal[-1][0])
+        self.dummies = [m for m in metal if m[0] in outer]
+        units = [m for m in metal if m[0] not in outer]
+        self.high = sorted((self.world(m) for m in units if m[1] > 0), key=self.order)
+        self.low = sorted((self.world(m) for m in units if m[1] < 0), key=self.order)
+        self.local_ring = outline(boxes(cell, LI))
+        self.ring = self.world(self.local_ring)
         (bx0, by0), (bx1, by1) = cell.bounding_box()
         self.box = self.world((bx0, by0, bx1, by1))
 
@@ -287,8 +293,16 @@ class Array:
             return (ox - y1, oy + x0, ox - y0, oy + x1)
         return (ox + x0, oy + y0, ox + x1, oy + y1)
 
-    def place(self, top):
+    def place(self, top, draw):
         top.add(gdstk.Reference(self.cell, self.origin, rotation=math.pi / 2 if self.turned else 0))
+
+        # dummy ends to the guard ring on li
+        x0, _, x1, _ = self.local_ring
+        for pad in self.dummies:
+            if pad[0] < (x0 + x1) / 2:
+                draw.rect(LI, *self.world((x0 + 0.085, pad[1], pad[0] + 0.1, pad[3])))
+            else:
+                draw.rect(LI, *self.world((pad[2] - 0.1, pad[1], x1 - 0.085, pad[3])))
 
 
 def array_at(cell, turned, top, left=None, right=None, centre_x=None):
@@ -420,7 +434,7 @@ def build():
     csb = Capacitor(cells["cff"], ccb.box[2] + gap, caps_top, False)
     rdeg = array_at(cells["rdeg"], False, caps_top, right=csa.box[0] - gap)
     for item in (rnull, rdeg):
-        item.place(top)
+        item.place(top, draw)
     for cap in (cca, ccb, csa, csb):
         top.add(cap.reference)
     row_bottom = min(cap.box[1] for cap in (cca, ccb, csa, csb))
@@ -463,8 +477,10 @@ def build():
     # Side A ends on the left, side B on the right. At each end the side that
     # ends there joins its segments on met1 outside the pads, the other side
     # on met2 over them.
-    band = array_at(cells["rsense"], True, row_bottom - 3.0, centre_x=0.0)
-    band.place(top)
+    # The band hangs 1.34 um below the capacitor row, 3 um less its two dummy
+    # pitches, so the block keeps its outline and pin offsets.
+    band = array_at(cells["rsense"], True, row_bottom - 1.34, centre_x=0.0)
+    band.place(top, draw)
     count = SENSE_SEGMENTS
     assert len(band.high) == len(band.low) == 2 * count
     left_x = min(band.ring[0], rdeg.box[0]) - 1.5
