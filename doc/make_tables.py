@@ -14,15 +14,17 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
-CHANNEL = "transistors, servo core extracted"
+CHANNEL = "transistors, whole channel extracted"
 
-# row, label, limit, source, format, kind (worst picks max, min, or range)
+# row, label, limit, source, format, kind (worst picks max, min, the largest magnitude, or range)
 ROWS = [
     ("gain_error", "a) Gain error at 10 kHz, five codes (dB)", "≤ 0.5", CHANNEL, "{:.3f}", "max"),
     ("bandwidth", "b) Upper −3 dB bandwidth at 36 dB (kHz)", "≥ 250", CHANNEL, "{:.0f}", "min"),
     ("hp_corner", "c) Slow-mode high-pass corner, five codes (Hz)", "30 to 600", CHANNEL, "{:.0f}", "range"),
-    ("offset", "d) Output offset, \\|mean\\| + 3σ of 30 samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "max"),
-    ("offset_corners", "d) at the other corners, same samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "max"),
+    ("gain_mismatch", "a) over mismatch, \\|mean\\| + 3σ of 30 samples, five codes (dB)", "≤ 0.5", CHANNEL,
+     "{:.3f}", "abs"),
+    ("offset", "d) Output offset, \\|mean\\| + 3σ of 30 samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "abs"),
+    ("offset_corners", "d) at the other corners, same samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "abs"),
     ("settling", "e) Settling after a 12 to 36 dB change, either sign (µs)", "≤ 500", CHANNEL, "{:.0f}",
      "max"),
     ("tone_settling", "e) with the 10 kHz tone, two signs and two phases (µs)", "≤ 500", CHANNEL, "{:.0f}",
@@ -81,6 +83,8 @@ def cell(values, fmt, kind):
     if kind == "range":
         low, high = min(values), max(values)
         return fmt.format(low) if fmt.format(low) == fmt.format(high) else f"{fmt.format(low)} to {fmt.format(high)}"
+    if kind == "abs":
+        return fmt.format(max(abs(value) for value in values))
     return fmt.format(max(values) if kind == "max" else min(values))
 
 
@@ -144,7 +148,13 @@ def model_table(run, values):
             if not measured:
                 fail(f"no {row or 'offset'} at {corner}")
             # hp_corner lists codes 0 to 4, and the model's figure is code 4's
-            transistor = measured[-1] if row == "hp_corner" else max(measured)
+            if row == "hp_corner":
+                transistor = measured[-1]
+            elif row is None:
+                # the offset rows list mean - 3 sigma and mean + 3 sigma
+                transistor = max(abs(value) for value in measured)
+            else:
+                transistor = max(measured)
             model_entries.append(fmt.format(model_value))
             transistor_entries.append(fmt.format(transistor))
             gap_entries.append(apart(model_value, transistor))
