@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, Channel, Drawing, boxes,
-                           generate_devices, outline, snap)
+                           generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_bias"
 
@@ -62,16 +62,6 @@ class BiasDrawing(Drawing):
         self.square(MET3, x, y, 0.25, net)
         self.square(VIA3, x, y, 0.1)
         self.square(MET4, x, y, 0.25, net)
-
-
-class BiasChannel(Channel):
-    def trunk(self, net, x, y):
-        # met4 from a via stack to the net's track
-        track = self.track_y[net]
-        low, high = sorted((track, y))
-        self.drawing.rect(MET4, x - 0.25, low - 0.25, x + 0.25, high + 0.25, net)
-        self.drawing.square(VIA3, x, track, 0.1)
-        self.reach[net].append(x)
 
 
 # TRANSISTOR UNITS
@@ -251,7 +241,7 @@ def main():
     channel_height = 0.8 * len(TRACKS) + 0.4
     row_n_top = 0.0
     row_k_bottom = row_n_top + channel_height + 2 * CHANNEL_GAP
-    channel = BiasChannel(drawing, TRACKS, row_k_bottom - CHANNEL_GAP, STUB)
+    channel = Channel(drawing, TRACKS, row_k_bottom - CHANNEL_GAP, STUB)
 
     # MIRROR ROW
     mirror_columns = ["vss", "vss"] + sum(([drain, "vss"] for drain in MIRROR_DRAINS), []) + ["vss"]
@@ -345,17 +335,9 @@ def main():
         drawing.pin(MET3, net, x, y, 0.3, 0.3)
 
     # CHECKS
-    clashes = (drawing.check(MET1, 0.14) + drawing.check(MET2, 0.14) + drawing.check(MET3, 0.3)
-               + drawing.check(MET4, 0.3))
-    for clash in clashes:
-        print("clash", clash)
-    if clashes:
-        sys.exit(1)
+    check_spacing(drawing)
 
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{TOP}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(library, top, out)
 
 
 if __name__ == "__main__":

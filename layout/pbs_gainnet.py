@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from sky130_layout import (LI, LICON, MCON, MET1, MET2, MET3, MET4, NWELL, PSDM, TAP, VIA1, VIA2, VIA3, Channel,
-                           Drawing, boxes, generate_devices, outline, snap)
+                           Drawing, boxes, generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_gainnet"
 
@@ -148,13 +148,6 @@ class TrackChannel(Channel):
                 self.track_y[net] = top - 0.6 - 0.8 * index
                 self.reach[net] = []
         self.bottom = top - 0.8 * len(rows)
-
-    def trunk(self, net, x, y):
-        track = self.track_y[net]
-        low, high = sorted((track, y))
-        self.drawing.rect(MET4, x - 0.25, low - 0.25, x + 0.25, high + 0.25, net)
-        self.drawing.square(VIA3, x, track, 0.1)
-        self.reach[net].append(x)
 
 
 # TRANSISTOR UNITS
@@ -453,22 +446,14 @@ def build():
     driver_channel.draw()
 
     # CHECKS
-    clashes = (drawing.check(MET1, 0.14) + drawing.check(MET2, 0.14) + drawing.check(MET3, 0.3)
-               + drawing.check(MET4, 0.3))
-    for clash in clashes:
-        print("clash", clash)
-    if clashes:
-        sys.exit(1)
+    check_spacing(drawing)
     return library, top
 
 
 def main():
     out = os.path.abspath(sys.argv[1])
     library, top = build()
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{TOP}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(library, top, out)
 
 
 if __name__ == "__main__":

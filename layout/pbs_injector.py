@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from sky130_layout import (LI, MCON, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, VIA3, Channel, Drawing, boxes,
-                           generate_devices, outline, snap)
+                           generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_injector"
 
@@ -139,15 +139,6 @@ class Band:
 STUB = 0.3
 
 
-class InjectorChannel(Channel):
-    def trunk(self, net, x, y):
-        # met4 from a via stack down to the net's track
-        track = self.track_y[net]
-        self.drawing.rect(MET4, x - 0.25, track - 0.25, x + 0.25, y + 0.25, net)
-        self.drawing.square(VIA3, x, track, 0.1)
-        self.reach[net].append(x)
-
-
 def main():
     out = os.path.abspath(sys.argv[1])
     cells = generate_devices(TOP, DEVICES)
@@ -195,7 +186,7 @@ def main():
              ("source", (["rsp2", "fp"] * 2 + ["rsp2"], "pbias")),
              ("source", (["vdd"] * 5, "vdd"))]
 
-    channel = InjectorChannel(drawing, tracks, row_p_bottom - channel_top_gap, STUB)
+    channel = Channel(drawing, tracks, row_p_bottom - channel_top_gap, STUB)
 
     def place(row, edge, flip, ring):
         x = left
@@ -279,16 +270,9 @@ def main():
         drawing.pin(MET3, net, x, y, 0.3, 0.3)
 
     # CHECKS
-    clashes = drawing.check(MET2, 0.14) + drawing.check(MET4, 0.3) + drawing.check(MET3, 0.3) + drawing.check(MET1, 0.14)
-    for clash in clashes:
-        print("clash", clash)
-    if clashes:
-        sys.exit(1)
+    check_spacing(drawing)
 
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    library.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{TOP}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(library, top, out)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from sky130_layout import (DIFF, LI, LICON, MCON, MET1, MET2, MET3, MET4, NSDM, NWELL, PSDM, TAP, VIA1, VIA2, VIA3,
-                           Drawing, boxes, generate_devices, middle, outline, snap)
+                           Drawing, boxes, generate_devices, middle, outline, snap, check_spacing, write_gds)
 
 CELL = "pbs_ota"
 
@@ -554,12 +554,7 @@ def build():
     draw.pin(MET1, "vss", n_x0, n_rail - RAIL / 2, 0.3, 0.3)
 
     # CHECKS
-    clashes = (draw.check(MET1, 0.14) + draw.check(MET2, 0.14) + draw.check(MET3, 0.3)
-               + draw.check(MET4, 0.3))
-    for clash in clashes:
-        print("clash", clash)
-    if clashes:
-        sys.exit(1)
+    check_spacing(draw)
 
     library.add(top)
     for cell in cells.values():
@@ -570,10 +565,7 @@ def build():
 def main():
     path = os.path.abspath(sys.argv[1])
     library, top = build()
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{CELL}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(library, top, path)
 
 
 if __name__ == "__main__":

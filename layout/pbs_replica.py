@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 
 import gdstk
@@ -7,7 +6,7 @@ import gdstk
 import pbs_pseudores
 from pbs_pseudores import RAIL, RING_OUT, TRACK_Y, WIDTH, WIRE
 from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA3, Channel, Drawing, boxes,
-                           generate_devices, middle, outline, snap)
+                           generate_devices, middle, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_replica"
 
@@ -383,18 +382,10 @@ def build(path):
         drawing.pin(MET3, net, x, y, 0.3, 0.3)
 
     # CHECKS
-    clashes = (drawing.check(MET1, 0.14) + drawing.check(MET2, 0.14) + drawing.check(MET3, 0.3)
-               + drawing.check(MET4, 0.3))
-    for clash in clashes:
-        print("clash", clash)
-    if clashes:
-        sys.exit(1)
+    check_spacing(drawing)
 
     library.add(*top.dependencies(True))
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"{TOP}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    write_gds(library, top, path)
 
 
 if __name__ == "__main__":

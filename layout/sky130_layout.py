@@ -163,8 +163,33 @@ class Channel:
             self.drawing.square(VIA2, x, track, 0.1)
         self.reach[key].append(x)
 
+    def trunk(self, net, x, y):
+        # met4 from a via stack to the net's track
+        track = self.track_y[net]
+        low, high = sorted((track, y))
+        self.drawing.rect(MET4, x - 0.25, low - 0.25, x + 0.25, high + 0.25, net)
+        self.drawing.square(VIA3, x, track, 0.1)
+        self.reach[net].append(x)
+
     def draw(self):
         for key, xs in self.reach.items():
             if xs:
                 y = self.track_y[key]
                 self.drawing.rect(MET3, min(xs) - 0.4, y - 0.2, max(xs) + 0.4, y + 0.2, self.net(key))
+
+
+# CHECKS AND OUTPUT
+def check_spacing(drawing):
+    clashes = (drawing.check(MET1, 0.14) + drawing.check(MET2, 0.14) + drawing.check(MET3, 0.3)
+               + drawing.check(MET4, 0.3))
+    for clash in clashes:
+        print("clash", clash)
+    if clashes:
+        sys.exit(1)
+
+
+def write_gds(library, top, path):
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"{top.name}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
