@@ -9,16 +9,13 @@ three exit steps, so the output is back within 50 mV well inside 500 µs.
 
 Every transistor figure here comes from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of 1539469 on 2026-12-23 between 11:40 and 12:05 UTC. The commit
-after it added this datasheet and its table generator only. In that run the
-servo core (pbs_integrator, pbs_pseudores, pbs_replica and pbs_injector) was
-simulated from its extracted
-layout with the coupling capacitance that Magic finds, and the bias, gain
-network and OTA from their schematics. signoff's own table calls these rows
-met on the schematic, while the run's netlists folder holds the four core
-blocks as extracted. Model figures come from the model bench of the same run,
-whose parameters are block simulations at the same corner on the same
-netlists.
+clone of 169d810 on 2026-12-23 between 16:55 and 17:11 UTC. In that run the
+whole channel was extracted: all seven blocks (pbs_bias, pbs_gainnet,
+pbs_ota, pbs_replica, pbs_pseudores, pbs_integrator and pbs_injector) were
+simulated from their drawn layouts with the capacitance that Magic finds, and
+the nets between them carry the loads of the floorplan in doc/channel.png.
+Model figures come from the model bench of the same run, whose parameters are
+block simulations at the same corner on the same netlists.
 
 Pins
 ----
@@ -136,9 +133,11 @@ Results at every corner
 The tables below are generated from the run named above by
 ``make datasheet-tables`` (doc/make_tables.py). Each cell is the worst value
 over the cases that the row runs at that corner (codes, signs, tone phases,
-loops or modes), or the range where the row has two bounds. Row d) runs its
-30 fixed-seed mismatch samples at tt, and the project's offset_corners row runs
-the same samples at the other three corners. The supply current is specified
+loops or modes), or the range where the row has two bounds. Rows of
+mismatch samples give the larger magnitude of mean − 3σ and mean + 3σ. Row
+d) and the project's gain_mismatch row run their 30 fixed-seed mismatch
+samples at tt, and the project's offset_corners row runs the same samples at
+the other three corners. The supply current is specified
 at typical only, and the fn bench measures it at every corner over its last
 millisecond. The noise is an estimate from ``.noise`` at the slow-mode
 operating point, because ngspice's devices are silent in transient and it has
@@ -179,7 +178,7 @@ parameter from block decks that the model bench runs on the sign-off netlists
 
 The model has no slew of the stacks, and it clips the differential output at
 ±1.4 V, where the transistor output reached about ±1.77 V at tt in the settle
-bench of ``make curves`` (2026-12-23 10:05 UTC, servo core extracted).
+bench of ``make curves`` (2026-12-23 17:12 to 17:15 UTC, whole channel extracted).
 
 Curves
 ------
@@ -189,7 +188,7 @@ Curves
    Gain from the source to outp − outn for the five codes at tt, slow mode,
    40 mV input DC. Solid lines are the transistor channel (benches/response.sp)
    and dashed lines the model with the model bench's block parameters, both
-   from ``make curves`` on 2026-12-23 at 10:05 UTC, servo core extracted.
+   from ``make curves`` on 2026-12-23 between 17:12 and 17:15 UTC, whole channel extracted.
 
 .. figure:: settle_tt.png
 
@@ -198,13 +197,13 @@ Curves
    with the 10 kHz tone at phases 0° and 90° (bottom, thin lines the output
    and thick lines its average over each tone period). The band is the final
    value ± 50 mV. Transistor settle and tone benches from ``make curves`` on
-   2026-12-23 at 10:05 UTC, servo core extracted.
+   2026-12-23 between 17:12 and 17:15 UTC, whole channel extracted.
 
 .. figure:: noise_tt.png
 
    Input-referred noise density at 36 dB, tt. The transistor noise bench's
    output density over its 10 kHz gain, and the model's density (dashed), from
-   ``make curves`` on 2026-12-23 at 10:05 UTC, servo core extracted. They
+   ``make curves`` on 2026-12-23 between 17:12 and 17:15 UTC, whole channel extracted. They
    integrate to 10.2 and 10.1 µVrms from 100 Hz to 100 kHz.
 
 .. figure:: model_records.png
@@ -216,10 +215,6 @@ Curves
    +40, −40, +20, −20 and 0 mV. These are model figures, not transistor runs.
    Within 50 mV of zero, the slow-mode recovery from a 40 mV step takes 4.7 ms
    (ss_cold) to 6.2 ms (ss_hot), and from +40 to −40 mV 6.7 to 9.0 ms.
-
-.. figure:: core.png
-
-   The drawn servo core, from the gdstk scripts (``make core-png``).
 
 Sequencer timing
 ----------------
@@ -276,9 +271,10 @@ slack at the fast corner, both with a 5 % derate.
 Drawn blocks
 ------------
 
-Each drawn block has its own configuration, in which Magic's DRC and netgen's
-LVS are judged and one row is simulated on the block's extraction at tt,
-ss_cold and ff_hot. Figures from the same ``.ci/run``.
+Every block is drawn by one gdstk script around Magic's device cells and has
+its own configuration, in which Magic's and KLayout's DRC and netgen's LVS are
+judged and one row is simulated on the block's extraction at tt, ss_cold and
+ff_hot. Figures from the same ``.ci/run``.
 
 .. list-table::
    :header-rows: 1
@@ -313,9 +309,81 @@ ss_cold and ff_hot. Figures from the same ``.ci/run``.
      - 0.424
      - 0.687
      - 0.183
+   * - pbs_gainnet
+     - Gain at code 4 against 64 (dB)
+     - ±0.1
+     - 0.003
+     - 0.023
+     - −0.006
+   * - pbs_ota
+     - Gain-bandwidth product (MHz)
+     - 35 to 80
+     - 52.3
+     - 51.2
+     - 52.1
+   * - pbs_bias
+     - Worst output over the bench current
+     - 0.98 to 1.02
+     - 1.0003
+     - 1.0000
+     - 1.0010
 
-The integrator's configuration also plants a layout fault, two fingers of its
-input pair crossed, which LVS catches. doc/core.png shows the four blocks.
+Two configurations also plant a layout fault, and LVS catches both. In the
+integrator two fingers of the input pair are crossed, and in the gain network
+the force and sense strips of one tap's switch are exchanged.
+
+The gain network is one array of the 10 kΩ unit, two rows of 82 columns of
+two units each. Both Rf arrays and both input strings are interleaved in it
+with a dummy column at each end, so every Rf/Rin ratio and every P/N pair
+shares the array's centroid. The exception is the one-column group R1 + R2,
+which sits half a column from the centre on the P side and one and a half on
+the N side. The OTA's input pair is ABBA BAAB with dummies, and its sinks,
+second stage, loads and cascodes are matched pairs about one axis, with the
+Miller capacitors and nulling resistors mirrored across it. The bias block's
+reference and four outputs are one row of two-finger units with the reference
+in the middle and a dummy finger at each end, and the vcm divider's halves are
+interleaved segments.
+
+.. figure:: channel.png
+
+   The seven drawn blocks in the floorplan that ``make floorplan``
+   (layout/floorplan.py) uses to size the wire loads between them in
+   pbs_channel. The channel's top level stays a netlist.
+
+Gain error over mismatch
+------------------------
+
+The project's gain_mismatch row runs 30 fixed-seed samples of the gain deck at
+tt. The table gives mean − 3σ and mean + 3σ of the signed gain error at
+10 kHz in dB. The extraction column is the ``.ci/run`` named above. The
+schematic column is a ``signoff sim`` of the same bench at 16:07 UTC on the
+same day, with the gain network, OTA and bias from their schematics and the
+servo core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Schematic
+     - Extraction
+   * - 0 (12 dB)
+     - −0.056 to +0.139
+     - −0.063 to +0.164
+   * - 1 (18 dB)
+     - −0.084 to +0.165
+     - −0.069 to +0.174
+   * - 2 (24 dB)
+     - −0.104 to +0.181
+     - −0.060 to +0.164
+   * - 3 (30 dB)
+     - −0.182 to +0.209
+     - −0.136 to +0.198
+   * - 4 (36 dB)
+     - −0.242 to +0.249
+     - −0.236 to +0.249
+
+The spread grows with the code, because the tap of a high gain leaves fewer
+units in Rin. Drawing the array moved no code by more than 0.05 dB.
 
 Mismatch and crossings
 ----------------------
@@ -326,7 +394,9 @@ not move the operating point. The tone case over 10 samples at ss_hot takes at
 most 311 µs, in a run with the resistor (doc/mismatch.md). The offset, fn and
 thd benches at the three crossings of supply and temperature, run with the
 resistor, meet their rows with at least 9.7 mV and 14.4 dB to spare
-(doc/crossings.md). Both studies ran with the servo core extracted.
+(doc/crossings.md). Both studies ran with the servo core extracted and the
+gain network, OTA and bias from their schematics, before those three were
+drawn. They were not run again on the whole extracted channel.
 
 
 Limitations and what was not run
@@ -352,6 +422,13 @@ Limitations and what was not run
   (signoff/pending): the pseudo-resistor gates reach their followers' floor in
   fast mode with the output at a rail, the per-pair swing is 23.2 to 23.4 mV
   against 22 mV, the fast pseudo-resistance is 8.8 to 15 MΩ against about
-  30 MΩ, the OTA's 1/f corner is 7.9 to 15.8 kHz against 2 kHz, the isolated
-  p-wells' leakage is not in any netlist, the integrator's output common mode
-  has no row, and the injector's resistor arrays have no end dummies.
+  30 MΩ, the OTA's 1/f corner is 7.9 to 15.8 kHz against 2 kHz, and the
+  integrator's output common mode has no row.
+- The isolated p-wells' junctions are in no simulated netlist, because the
+  layout has no device for LVS to match. Placed on every pocket in a block
+  deck they move the slow corner by 0.13 % at ff_hot (design review DR-28).
+- Extraction gives wiring capacitance only, with no wire resistance.
+- The two Cf capacitors are matched units mirrored about the gain network's
+  array, about 90 µm apart, with no guard ring.
+- The channel's top level is not drawn. Its wire loads are estimates from the
+  floorplan's pin distances, not an extraction.

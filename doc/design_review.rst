@@ -235,7 +235,11 @@ Review of the landed channel
 
 A review of the landed channel found two cases that no run held. Figures of
 DR-28 come from ``benches/blocks/pocket_junctions.py`` run on the extracted
-pbs_pseudores and pbs_replica (2026-12-23, 16:05 UTC).
+pbs_pseudores and pbs_replica (2026-12-23, 16:05 UTC). Figures of DR-29 come
+from the ``.ci/run`` of 169d810 (2026-12-23, 16:55 to 17:11 UTC), in which
+every block of the channel was simulated from its extracted layout, and from
+a ``signoff sim`` of the gain_mismatch bench at tt with the gain network, OTA
+and bias from their schematics (16:07 UTC).
 
 .. list-table::
    :header-rows: 1
@@ -263,6 +267,30 @@ pbs_pseudores and pbs_replica (2026-12-23, 16:05 UTC).
        this shift.
      - pocket_junctions.py at every corner, against the same deck with the
        junctions at zero area (1283.4 against 1285.1 Mohm at ff_hot)
+   * - DR-29
+     - Row a) runs without mismatch, so it holds the amplifier and the mean
+       ratio but not the spread of the resistor units, which sets the gain
+       that a user of several channels meets. On the schematic the signed
+       error at 10 kHz spread to −0.24 and +0.25 dB at code 4 over 30
+       samples.
+     - margin of a over mismatch
+     - The project's row gain_mismatch holds \|mean\| + 3σ of 30 fixed-seed
+       samples at each code to row a)'s 0.5 dB. The gain network is drawn
+       from one unit, its P and N strings and both Rf arrays interleaved in
+       one array with dummy units at both ends, so each ratio shares a
+       centroid as far as the one-column groups allow.
+     - gain_mismatch bench at tt, every code, whole channel extracted:
+       0.164, 0.174, 0.164, 0.198 and 0.249 dB for codes 0 to 4, against
+       0.139, 0.165, 0.181, 0.209 and 0.249 dB with the gain network from
+       its schematic
+
+The drawn gain network carries a planted layout fault of its own,
+tap_force_sense_swapped in signoff/pbs_gainnet.toml: the force and sense
+strips of the P-side switch unit of tap T3 are exchanged, so that tap has
+20 µm of force switch and 12 µm of sense switch where the schematic has 12
+and 20 µm. LVS catches it in every run. The channel's fault of row a),
+swapped_tap_switches, now puts the switches of codes 3 and 4 on each other's
+taps in the schematic and the layout together, and gain_error catches it.
 
 Changes after the review
 ------------------------

@@ -12,9 +12,9 @@ back to the slow corner about three times at a time, so a signal present at
 the change leaves no step behind.
 
 Every block is hand-written SPICE on the SKY130 devices, sized by Python scripts
-from gm/ID tables that the project sweeps itself. The servo core (pseudo-resistor
-stacks, replica, integrator and injector) is drawn by gdstk scripts around
-Magic's device cells, and every channel bench simulates its extracted layout.
+from gm/ID tables that the project sweeps itself. Every block is drawn by a
+gdstk script around Magic's device cells, and every channel bench simulates the
+whole channel extracted from those layouts.
 The sequencer is synthesisable SystemVerilog and runs inside the transistor
 benches through ngspice's d_cosim.
 
@@ -77,37 +77,38 @@ reasoning and the model's comparison of schedules.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 1539469 on
-2026-12-23 between 11:40 and 12:05 UTC. The servo core (pbs_integrator,
-pbs_pseudores, pbs_replica, pbs_injector) was simulated from its extracted
-layout with coupling capacitance, and the bias, gain network and OTA from their
-schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 169d810 on
+2026-12-23 between 16:55 and 17:11 UTC. The whole channel was extracted: all
+seven blocks were simulated from their drawn layouts with the capacitance that
+Magic finds. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
 doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt |
 |---|---|---|
 | a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.046 dB |
-| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 575 kHz |
-| c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.9 to 137.4 Hz |
-| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 10.0 mV |
+| a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch) | ≤ 0.5 dB | 0.249 dB |
+| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 566 kHz |
+| c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.7 to 137.2 Hz |
+| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 10.4 mV |
 | e) Settling after a 12 to 36 dB change, either sign | ≤ 500 µs | 69 µs |
-| e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 212 µs |
+| e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 213 µs |
 | f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
-| g) Supply current | ≤ 1.1 mA | 413 µA |
+| g) Supply current | ≤ 1.1 mA | 411 µA |
 | Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.002 dB |
-| Output DC from power-up with the tone on | ±20 mV | 0.01 mV |
+| Output DC from power-up with the tone on | ±20 mV | 0.02 mV |
 | Phase margin, main loop, worst code | ≥ 50° | 81° |
-| Phase margin, main common-mode loop | ≥ 45° | 74° |
+| Phase margin, main common-mode loop | ≥ 45° | 73° |
 | Phase margin, integrator loop, worst mode | ≥ 45° | 83° |
 | Phase margin, integrator common-mode loop | ≥ 45° | 90° |
 | Phase margin, replica bias loop, worst mode (stability_replica) | ≥ 45° | 86° |
 | Start-up from a 10 µs ramp, codes 0 and 4 | ≤ 1000 µs | 95 µs |
-| Model against transistors, slow corner, worst code | ≤ 15 % | 2.8 % |
+| Model against transistors, slow corner, worst code | ≤ 15 % | 2.7 % |
 | Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.6 Hz |
 | THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
 
 The worst corners are in the datasheet. The replica loop's margin is lowest in
-fast mode at ff_hot (55.8°), and the tone case is slowest at ss_hot (285 µs).
+fast mode at ff_hot (55.6°), the tone case is slowest at ss_hot (286 µs), and
+the bandwidth is lowest at ss_hot (427 kHz).
 The logic rows come from the same run: the self-checking bench compared 7084
 cycles with no failure, the Icarus reset test found no unknown output, and the
 stock flow routed pbs_ctrl on sky130hd with no violation, 3197 ns of setup slack
@@ -116,9 +117,9 @@ at the slow corner and 0.064 ns of hold slack at the fast corner, both with a
 
 The model bench of the same run prints the model's own figures beside these.
 At tt the model gives 10.9 mV of offset (|mean| + 3σ of 30 samples of its
-block decks) against 10.0 mV, 10.1 µVrms of noise against 10.2 µVrms, and
+block decks) against 10.4 mV, 10.1 µVrms of noise against 10.2 µVrms, and
 73 µs and up to 198 µs of settling without and with the tone against 69 µs and
-212 µs. The datasheet has every corner and how far apart they are.
+213 µs. The datasheet has every corner and how far apart they are.
 
 ![Differential output from power-up at tt](doc/fn_tt.png)
 
@@ -138,8 +139,8 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main-function bench at tt and writes `build/fn_tt.png` |
-| `make layout` | draws the servo core's blocks into `build/gds/` |
-| `make core-png` | draws doc/core.png from the four blocks |
+| `make layout` | draws the seven blocks into `build/gds/` |
+| `make floorplan` | places the seven blocks, prints the wire loads between them for pbs_channel and draws doc/channel.png |
 | `make mismatch` | the slow corner over 30 mismatch samples at tt, and the tone case over 10 at ss_hot |
 | `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
@@ -148,7 +149,7 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 | `make curves` | the gain, settling and noise curves of the datasheet at tt, into doc/ |
 | `make datasheet-tables` | doc/results.rst, the datasheet's tables, from the last whole sign-off run |
 | `signoff sim signoff/putbackservo.toml BENCH --corner tt` | one bench at one corner, while designing |
-| `signoff run signoff/pbs_integrator.toml` | one drawn block: DRC, LVS and its own row (likewise pbs_injector, pbs_pseudores, pbs_replica) |
+| `signoff run signoff/pbs_gainnet.toml` | one drawn block: DRC, LVS and its own row (likewise pbs_bias, pbs_ota, pbs_injector, pbs_integrator, pbs_pseudores, pbs_replica) |
 
 Activate the environment first (`source .venv/bin/activate`, after running
 `.ci/run` once or `python3 -m venv .venv && .venv/bin/pip install numpy scipy
@@ -158,26 +159,32 @@ matplotlib pytest gdstk`). `make test` is the test command that `.ci/run` calls.
 
 The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
-corners of the specification, with the servo core extracted from its layout,
-holds each figure to the locked limits and to the project's own rows
-(tone_settling, offset_corners, stability_replica, model_corner), and plants the faults of
-tests/faults/ in copies. The skipped exit steps are planted twice: the logic
-bench catches them in every run, and the tone rows catch them under
-`--release`, because rerunning the tone bench at every corner, sign and phase
-takes about 13 minutes. The integrator capacitor slip is also planted twice,
-against the hp bench and against the model's own corner (model_corner). A
-clean-clone `.ci/run` of 1539469 took 1523 s on 8 cores, with the spec check
-in 874 s and the five faults, all caught, in 566 s. One of 9a81b31, with the
-same benches and figures, took 1979 s (spec 1201 s, faults 667 s), because
-every bench ran 1.3 to 1.7 times longer, so the run time stands in
-signoff/pending. Each drawn block has a
-configuration of its own
-(signoff/pbs_*.toml) in which Magic's DRC, netgen's LVS and one row on that
-block alone are judged at tt, ss_cold and ff_hot, and the integrator's
-configuration plants the layout fault. Only a last line of SIGNOFF PASS is
-signed off. What is not built yet or not met stands in signoff/pending, which
-the test command prints. It now holds only the block-level budgets of the plan
-that are still missed.
+corners of the specification on the whole extracted channel, holds each
+figure to the locked limits and to the project's own rows (tone_settling,
+offset_corners, stability_replica, gain_mismatch, model_corner), and plants
+the faults of tests/faults/ in copies. The skipped exit steps are planted
+twice: the logic bench catches them in every run, and the tone rows catch
+them under `--release`, because rerunning the tone bench at every corner, sign
+and phase takes about 13 minutes. The integrator capacitor slip is also
+planted twice, against the hp bench and against the model's own corner
+(model_corner). The tap slip of the gain network (swapped_tap_switches) is
+planted in its schematic and its layout together, because the channel
+simulates the extraction.
+
+Each block has a configuration of its own (signoff/pbs_*.toml) in which
+Magic's and KLayout's DRC, netgen's LVS and one row on that block alone are
+judged at tt, ss_cold and ff_hot. The integrator's and the gain network's
+configurations each plant a layout fault that LVS catches. Only a last line
+of SIGNOFF PASS is signed off. What is not built yet or not met stands in
+signoff/pending, which the test command prints. It now holds only the
+block-level budgets of the plan that are still missed.
+
+The clean-clone `.ci/run` of 169d810 took 963 s on 8 cores and 80 CPU-minutes
+(4656 s user and 158 s system, from `/usr/bin/time`). It ran pytest (120
+passed), the eight configurations, the spec check (28 of 28 rows in 533 s)
+and the five faults (all caught, in 359 s). Spread over 2 cores the same
+CPU time would take about 40 minutes, inside the two hours of CI. That is an
+estimate from the CPU time, not a run on 2 cores.
 
 ## Tree
 
@@ -187,8 +194,8 @@ that are still missed.
 | benches/ | sign-off decks, their post script and the measurement library; blocks/ holds the block decks |
 | rtl/, tb/, flow/ | sequencer, its benches and its flow script |
 | sizing/ | model header, gm/ID and delay sweeps, sizing scripts |
-| layout/ | one gdstk script a drawn block, the layers and helpers they share (sky130_layout.py), and the core picture |
+| layout/ | one gdstk script a block, the layers and helpers they share (sky130_layout.py), and the floorplan (floorplan.py) |
 | model/ | behavioural model, its parameter extraction and its bench |
-| signoff/ | sign-off configurations (the channel and the four drawn blocks), the copied limits, pending, studies/ outside CI |
+| signoff/ | sign-off configurations (the channel and its seven blocks), the copied limits, pending, studies/ outside CI |
 | doc/ | design review, datasheet, failure notes |
 | tests/ | pytest, cases/, fixtures/, faults/ |
