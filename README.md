@@ -184,7 +184,10 @@ The clean-clone `.ci/run` of 169d810 took 963 s on 8 cores and 80 CPU-minutes
 passed), the eight configurations, the spec check (28 of 28 rows in 533 s)
 and the five faults (all caught, in 359 s). Spread over 2 cores the same
 CPU time would take about 40 minutes, inside the two hours of CI. That is an
-estimate from the CPU time, not a run on 2 cores.
+estimate from the CPU time, not a run on 2 cores. A second clean-clone run, of
+a5f0d29, came after a change to the layout scripts that left every block's
+geometry the same. It took 957 s and 80 CPU-minutes and gave the same
+figures in every row.
 
 ## Tree
 
