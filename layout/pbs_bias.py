@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET3, MET4, VIA1, VIA2, VIA3, Channel, Drawing, boxes,
+from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET3, MET4, VIA1, VIA3, Channel, Drawing, boxes,
                            generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_bias"
@@ -43,10 +43,6 @@ BAND_GAP = 2.0
 
 # DRAWING
 class BiasDrawing(Drawing):
-    def via1(self, x, y, net):
-        self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
-        self.square(VIA1, x, y, 0.075)
-
     def gate_via(self, x, y, net):
         self.square(MET1, x, y, 0.16, net)
         self.square(VIA1, x, y, 0.075)
@@ -54,14 +50,6 @@ class BiasDrawing(Drawing):
     def ring_tap(self, x, y, net):
         self.mcon(x, y, net)
         self.square(VIA1, x, y, 0.075)
-
-    def stack(self, x, y, net):
-        self.via1(x, y, net)
-        self.square(MET2, x, y, 0.2, net)
-        self.square(VIA2, x, y, 0.1)
-        self.square(MET3, x, y, 0.25, net)
-        self.square(VIA3, x, y, 0.1)
-        self.square(MET4, x, y, 0.25, net)
 
 
 # TRANSISTOR UNITS

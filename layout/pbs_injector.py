@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from sky130_layout import (LI, MCON, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, VIA3, Channel, Drawing, boxes,
+from sky130_layout import (LI, MCON, MET1, MET3, NWELL, VIA1, Channel, Drawing, boxes,
                            generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_injector"
@@ -21,22 +21,6 @@ DEVICES = {
     "rsrc": ("res_high_po_0p69", dict(l=156, nx=7)),  # 5 and a dummy at each end
     "rtail": ("res_high_po_0p69", dict(l=78, nx=8)),  # 6 and a dummy at each end
 }
-
-
-# DRAWING
-class InjectorDrawing(Drawing):
-    def via1(self, x, y, net):
-        self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
-        self.square(VIA1, x, y, 0.075)
-
-    def stack(self, x, y, net):
-        # met1 to met4 on one spot
-        self.via1(x, y, net)
-        self.square(MET2, x, y, 0.2, net)
-        self.square(VIA2, x, y, 0.1)
-        self.square(MET3, x, y, 0.25, net)
-        self.square(VIA3, x, y, 0.1)
-        self.square(MET4, x, y, 0.25, net)
 
 
 # TRANSISTOR UNITS
@@ -146,7 +130,7 @@ def main():
     for cell in cells.values():
         library.add(cell)
     top = library.new_cell(TOP)
-    drawing = InjectorDrawing(top)
+    drawing = Drawing(top)
 
     # FLOORPLAN
     # Rows of transistors face a shared channel of met3 tracks from above and

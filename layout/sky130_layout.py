@@ -114,6 +114,19 @@ class Drawing:
         self.square(MCON, x, y, 0.085)
         self.rect(MET1, x - 0.175, y - 0.175, x + 0.175, y + 0.175, net)
 
+    def via1(self, x, y, net):
+        self.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+        self.square(VIA1, x, y, 0.075)
+
+    def stack(self, x, y, net):
+        # met1 to met4 on one spot
+        self.via1(x, y, net)
+        self.square(MET2, x, y, 0.2, net)
+        self.square(VIA2, x, y, 0.1)
+        self.square(MET3, x, y, 0.25, net)
+        self.square(VIA3, x, y, 0.1)
+        self.square(MET4, x, y, 0.25, net)
+
     def pin(self, layer, text, x, y, width, height):
         self.centred(PIN[layer], x, y, width, height)
         text_layer = LABEL[layer]
