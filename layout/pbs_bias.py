@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET3, MET4, VIA1, VIA3, Channel, Drawing, boxes,
+from sky130_layout import (DIFF, LI, MCON, MET1, MET2, MET4, VIA1, VIA3, Channel, Drawing, boxes,
                            generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_bias"
@@ -317,10 +317,7 @@ def main():
     channel.draw()
 
     # PORTS
-    for net in PORTS:
-        y = channel.track_y[net]
-        x = min(channel.reach[net]) - 0.2
-        drawing.pin(MET3, net, x, y, 0.3, 0.3)
+    channel.pins(PORTS)
 
     # CHECKS
     check_spacing(drawing)

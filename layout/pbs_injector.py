@@ -4,7 +4,7 @@ import sys
 
 import gdstk
 
-from sky130_layout import (LI, MCON, MET1, MET3, NWELL, VIA1, Channel, Drawing, boxes,
+from sky130_layout import (LI, MCON, MET1, NWELL, VIA1, Channel, Drawing, boxes,
                            generate_devices, outline, snap, check_spacing, write_gds)
 
 TOP = "pbs_injector"
@@ -248,10 +248,7 @@ def main():
     channel.draw()
 
     # PORTS
-    for net in ["vdd", "vss", "vip", "vin", "fp", "fn", "ib"]:
-        y = channel.track_y[net]
-        x = min(channel.reach[net]) - 0.2
-        drawing.pin(MET3, net, x, y, 0.3, 0.3)
+    channel.pins(["vdd", "vss", "vip", "vin", "fp", "fn", "ib"])
 
     # CHECKS
     check_spacing(drawing)

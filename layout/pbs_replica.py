@@ -376,10 +376,7 @@ def build(path):
     channel.draw()
 
     # PORTS
-    for net in PORTS:
-        y = channel.track_y[net]
-        x = min(channel.reach[net]) - 0.2
-        drawing.pin(MET3, net, x, y, 0.3, 0.3)
+    channel.pins(PORTS)
 
     # CHECKS
     check_spacing(drawing)

@@ -184,6 +184,11 @@ class Channel:
         self.drawing.square(VIA3, x, track, 0.1)
         self.reach[net].append(x)
 
+    def pins(self, nets):
+        # a met3 pin at the left end of each net's track
+        for net in nets:
+            self.drawing.pin(MET3, net, min(self.reach[net]) - 0.2, self.track_y[net], 0.3, 0.3)
+
     def draw(self):
         for key, xs in self.reach.items():
             if xs:
