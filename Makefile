@@ -27,7 +27,7 @@ $(BUILD)/gds/pbs_replica.gds: layout/pbs_pseudores.py
 
 # Floorplan of the seven blocks, its picture and the wire loads between them
 floorplan: layout
-	$(PYTHON) layout/floorplan.py $(BUILD)/gds --png doc/channel.png
+	$(PYTHON) layout/floorplan.py $(BUILD)/gds --write --png doc/channel.png
 
 # CONTROL LOGIC FOR D_COSIM
 cosim:

@@ -160,18 +160,60 @@ def draw(blocks, out):
     figure.savefig(out, dpi=110, bbox_inches="tight")
 
 
+# WIRE LOAD SECTIONS
+# Each file's section runs from its "* WIRE LOADS" label to its first line
+# that is not a comment or a load.
+CHANNEL_HEADER = """* WIRE LOADS
+* Written by layout/floorplan.py (make floorplan) from the pins of the seven
+* drawn blocks in its floorplan: the half-perimeter of each net's pins plus
+* 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
+"""
+STAB_HEADER = """* WIRE LOADS
+* The same as pbs_channel's, from layout/floorplan.py.
+"""
+STAB_NETS = {"ota_cm": "ota_cmo", "int_cm": "int_cmo"}
+
+
+def replace_section(path, text):
+    with open(path) as handle:
+        lines = handle.read().splitlines(True)
+    start = next((i for i, line in enumerate(lines) if line.strip() == "* WIRE LOADS"), None)
+    if start is None:
+        sys.exit(f"floorplan: no WIRE LOADS section in {path}")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith(("*", "cw_")):
+        end += 1
+    with open(path, "w") as handle:
+        handle.write("".join(lines[:start]) + text + "".join(lines[end:]))
+
+
+def write_loads(found):
+    channel, stab = [CHANNEL_HEADER], [STAB_HEADER]
+    for net, (length, cap) in sorted(found.items()):
+        value = max(1, round(cap))
+        channel.append(f"cw_{net} {net} vss {value}f $ {length:.0f} um\n")
+        stab.append(f"cw_{net} {STAB_NETS.get(net, net)} 0 {value}f\n")
+    replace_section(os.path.join(ROOT, "circuits", "pbs_channel.spice"), "".join(channel))
+    replace_section(os.path.join(ROOT, "benches", "stab.sp"), "".join(stab))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds_folder")
     parser.add_argument("--png")
+    parser.add_argument("--write", action="store_true",
+                        help="rewrite the wire loads of pbs_channel and the stab bench")
     args = parser.parse_args()
 
     blocks = {name: Block(args.gds_folder, name) for row in ROWS for name in row}
     place(blocks)
     for name, block in blocks.items():
         print(f"{name}: {block.width:.1f} x {block.height:.1f} um at ({block.origin[0]:.1f}, {block.origin[1]:.1f})")
-    for net, (length, cap) in sorted(loads(blocks).items()):
+    found = loads(blocks)
+    for net, (length, cap) in sorted(found.items()):
         print(f"cw_{net} {net} vss {max(1, round(cap))}f $ {length:.0f} um")
+    if args.write:
+        write_loads(found)
     if args.png:
         draw(blocks, args.png)
 

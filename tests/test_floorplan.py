@@ -12,7 +12,6 @@ import pocket_junctions  # noqa: E402
 
 GDS = os.path.join(ROOT, "build", "gds")
 LOAD = re.compile(r"^(cw_\w+)\s+(\w+)\s+(\w+)\s+(\d+)f\b", re.M)
-STAB_NETS = {"ota_cm": "ota_cmo", "int_cm": "int_cmo"}
 
 
 def committed_loads(path):
@@ -42,7 +41,7 @@ def test_channel_loads_follow_floorplan(computed):
 
 def test_stab_bench_has_channel_loads(computed):
     loads = committed_loads(os.path.join(ROOT, "benches", "stab.sp"))
-    expected = {f"cw_{net}": (STAB_NETS.get(net, net), value) for net, value in computed.items()}
+    expected = {f"cw_{net}": (floorplan.STAB_NETS.get(net, net), value) for net, value in computed.items()}
     assert loads == expected
 
 

@@ -140,7 +140,7 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 |---|---|
 | `make sim` | runs the main-function bench at tt and writes `build/fn_tt.png` |
 | `make layout` | draws the seven blocks into `build/gds/` |
-| `make floorplan` | places the seven blocks, prints the wire loads between them for pbs_channel and draws doc/channel.png |
+| `make floorplan` | places the seven blocks, writes the wire loads between them into pbs_channel and the stab bench, and draws doc/channel.png |
 | `make mismatch` | the slow corner over 30 mismatch samples at tt, and the tone case over 10 at ss_hot |
 | `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
