@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout floorplan pytest signoff pending test sim model-records mismatch crossings curves datasheet-tables clean
+.PHONY: all tables cosim layout floorplan pytest signoff pending test sim model-records mismatch search-mismatch crossings curves datasheet-tables clean
 
 all: tables cosim layout
 
@@ -66,6 +66,13 @@ model-records: all
 mismatch: all
 	signoff sim signoff/studies/mismatch.toml hp --corner tt --out $(BUILD)/study/hp_mismatch
 	signoff sim signoff/studies/mismatch.toml tone --corner ss_hot --samples 10 --out $(BUILD)/study/tone_mismatch
+
+# DC-mode offset after a search of tap 4 over mismatch at the three corners
+# that CI leaves out, about 90 samples of a minute each.
+search-mismatch: all
+	for corner in ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/studies/mismatch.toml search_tap4 --corner $$corner --out $(BUILD)/study/search_mismatch_$$corner || exit 1; \
+	done
 
 # Offset, main function and THD where the specification's ranges cross.
 crossings: all

@@ -27,6 +27,8 @@ vc4 c4 0 0
 vc5 c5 0 {vdd}
 vc6 c6 0 0
 vc7 c7 0 0
+vcal cal 0 0
+vdc dc 0 0
 
 * SEQUENCER
 .include $ROOT/benches/sequencer.inc
@@ -36,4 +38,4 @@ vc7 c7 0 0
 clp outp 0 2p
 cln outn 0 2p
 
-xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 pbs_channel
+xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel

@@ -26,7 +26,25 @@ vstep3 step3 0 0
 clp outp 0 2p
 cln outn 0 2p
 
-xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 pbs_channel
+* TRIM
+* With trim=1 the trim is at full scale against the input's sign, and the
+* servo removes what it overshoots.
+.param trim=0
+vts ts 0 {trim * vdd}
+vt0 t0 0 {trim * vdd}
+vt1 t1 0 {trim * vdd}
+vt2 t2 0 {trim * vdd}
+vt3 t3 0 {trim * vdd}
+vt4 t4 0 {trim * vdd}
+vt5 t5 0 {trim * vdd}
+vt6 t6 0 {trim * vdd}
+vt7 t7 0 {trim * vdd}
+vth th 0 {trim * vdd}
+vhold hold 0 0
+vcomp_en comp_en 0 0
+vclk clk 0 0
+
+xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
 .control
 set num_threads=1

@@ -65,6 +65,63 @@ def tone():
     show("tone_t_settle_us", measure.settling_time(time, average, TIME_CHANGE, final, TOL_SETTLE) * 1e6)
 
 
+# SEARCH AND DC MODE TIMES
+TIME_CAL = 20e-6
+TAP_WINDOWS = [(560e-6, 568e-6), (590e-6, 598e-6), (620e-6, 628e-6), (650e-6, 658e-6), (680e-6, 688e-6)]
+DC_WINDOW = (530e-6, 538e-6)
+DC_WINDOW_TAP4 = (140e-6, 148e-6)
+STEP_BEFORE = (692e-6, 699e-6)
+STEP_AFTER = (722e-6, 729e-6)
+TIME_DC_LEFT = 760e-6
+
+
+def window_mean(time, values, window):
+    inside = (time >= window[0]) & (time <= window[1])
+    if not np.any(inside):
+        raise measure.MeasureError(f"no samples from {window[0]:g} to {window[1]:g} s")
+    return float(np.mean(values[inside]))
+
+
+def busy_fall(time, busy, window):
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise measure.MeasureError("SIGNOFF_VDD is not set")
+    after = time > TIME_CAL
+    keep = np.concatenate(([True], np.diff(time[after]) > 0))
+    fall = measure.crossing(time[after][keep], busy[after][keep], vdd / 2, rising=False)
+    if fall > window[0]:
+        raise measure.MeasureError(f"busy falls at {fall * 1e6:.1f} us, after the DC-mode window opens")
+    return fall, vdd
+
+
+def search():
+    record = data("search.dat")
+    time, vd = scale(record), record["vd"]
+    fall, vdd = busy_fall(time, record["busy"], DC_WINDOW)
+    show("search_time_us", (fall - TIME_CAL) * 1e6)
+    show("taps_valid", sum(window_mean(time, record[f"valid{tap}"], DC_WINDOW) > vdd / 2 for tap in range(5)))
+
+    residuals = [window_mean(time, vd, window) * 1e3 for window in TAP_WINDOWS]
+    for tap, residual in enumerate(residuals):
+        show(f"residual_tap{tap}_mv", residual)
+    show("residual_mv", max(abs(value) for value in residuals))
+
+    moved = window_mean(time, vd, STEP_AFTER) - window_mean(time, vd, STEP_BEFORE)
+    show("dc_gain_err_db", measure.gain_error_db(abs(moved) / 5e-3, 64.0))
+
+    final = data("search_final.dat")["final"][0]
+    grid, average = measure.period_average(time, vd, 1 / FREQ_TONE)
+    show("exit_t_settle_us", measure.settling_time(grid, average, TIME_DC_LEFT, final, TOL_SETTLE) * 1e6)
+
+
+def search_tap4():
+    record = data("search_tap4.dat")
+    time = scale(record)
+    _, vdd = busy_fall(time, record["busy"], DC_WINDOW_TAP4)
+    show("valid4", int(window_mean(time, record["valid4"], DC_WINDOW_TAP4) > vdd / 2))
+    show("vos_tap4_mv", window_mean(time, record["vd"], DC_WINDOW_TAP4) * 1e3)
+
+
 def startup():
     for code in (0, 4):
         final = data(f"startup_final{code}.dat")
@@ -116,7 +173,8 @@ def stab():
         show("pm_rep_deg", loop(f"stab_rep{mode}"))
 
 
-BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, tone=tone, startup=startup, fn=fn, thd=thd, stab=stab)
+BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, tone=tone, startup=startup, fn=fn, thd=thd, stab=stab,
+               search=search, search_tap4=search_tap4)
 
 
 def main():

@@ -42,7 +42,13 @@ xota vdd 0 ota_inp ota_inn outp outn vcm ib_ota ota_cmo ota_cmi pbs_ota
 xrep vdd 0 ib_rep fast step1 step2 step3 vbo vbn vbp pbs_replica
 xpr vdd 0 outp sump outn sumn vbn vbp pbs_pseudores
 xint vdd 0 sump sumn int_gp int_gn intp intn vcm ib_int int_cmo int_cmi pbs_integrator
-xinj vdd 0 intp intn fp fn ib_inj pbs_injector
+xinj vdd 0 intp intn fp fn ib_inj 0 pbs_injector
+xdac vdd 0 fp fn 0 0 0 0 0 0 0 0 0 0 pbs_trimdac
+xcomp vdd 0 outp outn 0 0 comp pbs_comp
+ce_dac_fp fp 0 9f
+ce_dac_fn fn 0 9f
+ce_comp_outp outp 0 9f
+ce_comp_outn outn 0 9f
 
 vprobe_mp ota_inp vsp dc 0 ac {mdv/2}
 vprobe_mn ota_inn vsn dc 0 ac {-mdv/2}

@@ -27,7 +27,9 @@ vstep3 step3 0 0
 clp outp 0 2p
 cln outn 0 2p
 
-xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 pbs_channel
+.include $ROOT/benches/trim_off.inc
+
+xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
 .control
 set num_threads=1

@@ -1,4 +1,5 @@
 .subckt pbs_channel vdd vss inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3
++ ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp
 
 * BIAS
 xbias vdd vss ibias vcm ib_ota ib_int ib_inj ib_rep pbs_bias
@@ -13,15 +14,29 @@ xota vdd vss vsp vsn outp outn vcm ib_ota ota_cm ota_cm pbs_ota
 xrep vdd vss ib_rep fast step1 step2 step3 vbn vbn vbp pbs_replica
 xpr vdd vss outp sump outn sumn vbn vbp pbs_pseudores
 xint vdd vss sump sumn sump sumn intp intn vcm ib_int int_cm int_cm pbs_integrator
-xinj vdd vss intp intn fp fn ib_inj pbs_injector
+xinj vdd vss intp intn fp fn ib_inj hold pbs_injector
+
+* OFFSET SEARCH
+* The trim enters F beside the injector's current, so it leaves through Rf
+* like the servo's correction. The comparator looks at the outputs.
+xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th pbs_trimdac
+xcomp vdd vss outp outn clk comp_en comp pbs_comp
+
+* WIRE LOADS OF THE UNDRAWN BLOCKS
+* The trim DAC and the comparator are not drawn yet. Each is taken as placed
+* beside the block it serves, with 100 um of 0.3 um met3 (9 fF) a net.
+ce_dac_fp fp vss 9f
+ce_dac_fn fn vss 9f
+ce_comp_outp outp vss 9f
+ce_comp_outn outn vss 9f
 
 * WIRE LOADS
 * Written by layout/floorplan.py (make floorplan) from the pins of the seven
 * drawn blocks in its floorplan: the half-perimeter of each net's pins plus
 * 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
-cw_fn fn vss 15f $ 180 um
-cw_fp fp vss 15f $ 176 um
-cw_ib_inj ib_inj vss 20f $ 233 um
+cw_fn fn vss 15f $ 179 um
+cw_fp fp vss 15f $ 175 um
+cw_ib_inj ib_inj vss 20f $ 234 um
 cw_ib_int ib_int vss 22f $ 259 um
 cw_ib_ota ib_ota vss 10f $ 118 um
 cw_ib_rep ib_rep vss 30f $ 345 um

@@ -1,5 +1,5 @@
 * Degenerated transconductor that returns the servo correction into the virtual grounds.
-.subckt pbs_injector vdd vss vip vin fp fn ib
+.subckt pbs_injector vdd vss vip vin fp fn ib hold
 
 * BIAS
 xib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from pbs_bias
@@ -35,6 +35,15 @@ xinp fp vip sp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=1.45 as=1.45 p
 xinn fn vin sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xrd1 sp sm vss sky130_fd_pr__res_high_po w=1.41 l=209 $ 48 kohm, with the pair 2/Gm is 128 kohm, so Gm is about 15.6 uS
 xrd2 sm sn vss sky130_fd_pr__res_high_po w=1.41 l=209
+
+* HOLD
+* Hold pulls both bias lines to their rails, so the tails and the sources
+* stop together and the outputs carry neither differential nor common-mode
+* current. Nothing here touches the integrator's summing nodes.
+xhi holdb hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ inverter, only switch gates load it
+xhip holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhn nbias hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks the 2.75 uA of xpb with nbias under 20 mV
+xhp pbias holdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only pulls the idle diode node up
 
 * TAILS
 xtp1 sp nbias rtp1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 2.75 uA, gm/ID 20 leaves 0.1 V of saturation at ss_cold

@@ -20,7 +20,9 @@ export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA  = 0 0 60 60
+# The offset search's trim registers take about 5300 um2 of cells at
+# synthesis, so the core is sized for about a third of it filled.
+export DIE_AREA  = 0 0 140 140
 # Core edges on the unithd site grid
-export CORE_AREA = 5.52 5.44 54.28 54.4
+export CORE_AREA = 5.52 5.44 134.32 133.28
 export PLACE_DENSITY = 0.45

@@ -23,6 +23,9 @@ ROWS = [
     ["pbs_bias", "pbs_gainnet", "pbs_injector"],
 ]
 
+# Blocks not drawn yet, whose wires pbs_channel estimates itself
+UNDRAWN = ["pbs_trimdac", "pbs_comp"]
+
 # WIRE BETWEEN BLOCKS
 # A 0.3 um met3 track, with the nominal area and fringe capacitance of the
 # kit's Magic extraction style. Each pin adds a tap of TAP_UM to the
@@ -126,6 +129,8 @@ def loads(blocks):
     """Estimated wire capacitance of each net between blocks, in fF."""
     found = {}
     for net, pins in channel_nets().items():
+        # blocks not drawn yet carry their own estimate in pbs_channel
+        pins = [(cell, port) for cell, port in pins if cell in blocks]
         if net in ("vdd", "vss") or len(pins) < 2:
             continue
         points = [blocks[cell].pin(port) for cell, port in pins]

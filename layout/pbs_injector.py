@@ -17,6 +17,8 @@ DEVICES = {
     "source": ("pfet_01v8_lvt", dict(w=4, l=4, nf=4)),
     "mirror": ("pfet_01v8", dict(w=2, l=1, nf=5)),
     "half": ("pfet_01v8", dict(w=2.8, l=1, nf=1)),
+    "switch_n": ("nfet_01v8", dict(w=2, l=0.15, nf=1)),
+    "switch_p": ("pfet_01v8", dict(w=2, l=0.15, nf=1)),
     "rdeg": ("res_high_po_1p41", dict(l=209, nx=4)),  # 2 and a dummy at each end
     "rsrc": ("res_high_po_0p69", dict(l=156, nx=7)),  # 5 and a dummy at each end
     "rtail": ("res_high_po_0p69", dict(l=78, nx=8)),  # 6 and a dummy at each end
@@ -140,7 +142,7 @@ def main():
     gap = 1.0
     channel_top_gap = 1.0
     tracks = ["ib", "vdd", "rsp1", "rsn1", "rpd", "rsn2", "rsp2",
-              "fp", "fn", "pbias", "nbias",
+              "fp", "fn", "pbias", "nbias", "hold", "holdb",
               "sp", "sn", "vip", "vin", "dcopy", "rtp1", "rtn1", "rtc", "rnd", "rtn2", "rtp2", "vss"]
     channel_height = 0.8 * len(tracks) + 0.4
     row_n_top = 0.0
@@ -148,7 +150,8 @@ def main():
 
     # NMOS ROW
     # Pair units in common centroid between tied-off dummies, the quarter-size
-    # copy, then the tails and their copies with a dummy at each end.
+    # copy, then the tails and their copies with a dummy at each end, then the
+    # hold inverter and pull-down.
     pair_a = (["sp", "fp", "sp"], "vip")
     pair_b = (["sn", "fn", "sn"], "vin")
     dummy_pair = (["vss"] * 3, "vss")
@@ -159,16 +162,19 @@ def main():
              ("tail", (["rtp1", "sp", "rtp1"], "nbias")), ("tail", (["rtn1", "sn", "rtn1"], "nbias")),
              ("tail", (["rtc", "dcopy", "rtc"], "nbias")), ("tail", (["rnd", "nbias", "rnd"], "nbias")),
              ("tail", (["rtn2", "sn", "rtn2"], "nbias")), ("tail", (["rtp2", "sp", "rtp2"], "nbias")),
-             ("tail", (["vss"] * 3, "vss"))]
+             ("tail", (["vss"] * 3, "vss")),
+             ("switch_n", (["vss", "holdb"], "hold")), ("switch_n", (["vss", "nbias"], "hold"))]
 
     # PMOS ROW
-    # Bias mirror, then the sources and their copy between tied-off dummies.
+    # Bias mirror, then the sources and their copy between tied-off dummies,
+    # then the hold inverter and pull-up.
     row_p = [("mirror", (["vdd", "ib"] * 3, "ib")), ("half", (["vdd", "nbias"], "ib")),
              ("source", (["vdd"] * 5, "vdd")),
              ("source", (["rsp1", "fp"] * 2 + ["rsp1"], "pbias")), ("source", (["rsn1", "fn"] * 2 + ["rsn1"], "pbias")),
              ("source", (["rpd", "pbias"] * 2 + ["rpd"], "pbias")), ("source", (["rsn2", "fn"] * 2 + ["rsn2"], "pbias")),
              ("source", (["rsp2", "fp"] * 2 + ["rsp2"], "pbias")),
-             ("source", (["vdd"] * 5, "vdd"))]
+             ("source", (["vdd"] * 5, "vdd")),
+             ("switch_p", (["vdd", "holdb"], "hold")), ("switch_p", (["vdd", "pbias"], "holdb"))]
 
     channel = Channel(drawing, tracks, row_p_bottom - channel_top_gap, STUB)
 
@@ -248,7 +254,7 @@ def main():
     channel.draw()
 
     # PORTS
-    channel.pins(["vdd", "vss", "vip", "vin", "fp", "fn", "ib"])
+    channel.pins(["vdd", "vss", "vip", "vin", "fp", "fn", "ib", "hold"])
 
     # CHECKS
     check_spacing(drawing)

@@ -236,7 +236,7 @@ vjp jp 0 {vdd/2}
 vjn jn 0 {vdd/2}
 vfp fp 0 {vdd/2}
 vfn fn 0 {vdd/2}
-xinj vdd 0 jp jn fp fn ib_inj pbs_injector
+xinj vdd 0 jp jn fp fn ib_inj 0 pbs_injector
 .control
 set num_threads=1
 op
@@ -285,7 +285,7 @@ evp vip center dd 0 0.5
 evn vin center dd 0 -0.5
 vfp fp 0 {vdd/2}
 vfn fn 0 {vdd/2}
-xinj vdd 0 vip vin fp fn ib_inj pbs_injector
+xinj vdd 0 vip vin fp fn ib_inj 0 pbs_injector
 .control
 set num_threads=1
 set wr_singlescale
@@ -520,7 +520,7 @@ evp vip center dd 0 0.5
 evn vin center dd 0 -0.5
 vfp fp 0 {vdd/2}
 vfn fn 0 {vdd/2}
-xinj vdd 0 vip vin fp fn ib_inj pbs_injector
+xinj vdd 0 vip vin fp fn ib_inj 0 pbs_injector
 hfn sense 0 vfn 1
 hfp sense difference vfp 1
 .control

@@ -11,18 +11,40 @@ module reset_test;
   logic       rst_n;
   logic [2:0] gain;
   logic [7:0] count;
+  logic       cal;
+  logic       dc;
+  logic       comp;
   logic [4:0] sel;
   logic       fast;
   logic [2:0] step;
+  logic       trim_s;
+  logic [7:0] trim;
+  logic       trim_h;
+  logic       hold;
+  logic       comp_en;
+  logic       comp_clk;
+  logic       busy;
+  logic [4:0] valid;
 
   pbs_ctrl dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .gain  (gain),
-    .count (count),
-    .sel   (sel),
-    .fast  (fast),
-    .step  (step)
+    .clk     (clk),
+    .rst_n   (rst_n),
+    .gain    (gain),
+    .count   (count),
+    .cal     (cal),
+    .dc      (dc),
+    .comp    (comp),
+    .sel     (sel),
+    .fast    (fast),
+    .step    (step),
+    .trim_s  (trim_s),
+    .trim    (trim),
+    .trim_h  (trim_h),
+    .hold    (hold),
+    .comp_en (comp_en),
+    .comp_clk(comp_clk),
+    .busy    (busy),
+    .valid   (valid)
   );
 
   integer seed = 7311;
@@ -31,10 +53,11 @@ module reset_test;
 
   task automatic sample(input string where);
     samples = samples + 1;
-    if ((^{sel, fast, step}) === 1'bx) begin
+    if ((^{sel, fast, trim_s, trim, trim_h, hold, comp_en, comp_clk, busy, valid, step}) === 1'bx) begin
       unknowns = unknowns + 1;
       if (unknowns <= 10)
-        $display("unknown output %s at %0t: sel %b fast %b step %b", where, $time, sel, fast, step);
+        $display("unknown output %s at %0t: sel %b fast %b trim_s %b trim %b trim_h %b hold %b comp_en %b comp_clk %b busy %b valid %b step %b",
+                 where, $time, sel, fast, trim_s, trim, trim_h, hold, comp_en, comp_clk, busy, valid, step);
     end
   endtask
 
@@ -47,14 +70,32 @@ module reset_test;
   // are unknown, so every flop is also made unknown before reset is asserted.
   // A released variable holds the forced value until its next assignment.
   task unknown_state();
-    force dut.release_sync = 'x;
-    force dut.gain_meta    = 'x;
-    force dut.gain_sync    = 'x;
-    force dut.armed        = 'x;
-    force dut.sel          = 'x;
-    force dut.remaining    = 'x;
-    force dut.fast         = 'x;
-    force dut.step         = 'x;
+    force dut.release_sync   = 'x;
+    force dut.gain_meta      = 'x;
+    force dut.gain_sync      = 'x;
+    force dut.armed          = 'x;
+    force dut.sel            = 'x;
+    force dut.remaining      = 'x;
+    force dut.fast           = 'x;
+    force dut.step           = 'x;
+    force dut.hold           = 'x;
+    force dut.cal_meta       = 'x;
+    force dut.cal_sync       = 'x;
+    force dut.cal_last       = 'x;
+    force dut.dc_meta        = 'x;
+    force dut.dc_sync        = 'x;
+    force dut.searching      = 'x;
+    force dut.search_tap     = 'x;
+    force dut.tap_edge       = 'x;
+    force dut.trial_bit      = 'x;
+    force dut.final_decision = 'x;
+    force dut.stored_sign    = 'x;
+    force dut.stored_code    = 'x;
+    force dut.valid          = 'x;
+    force dut.trim_s         = 'x;
+    force dut.trim           = 'x;
+    force dut.trim_h         = 'x;
+    force dut.comp_clk       = 'x;
     #1;
     release dut.release_sync;
     release dut.gain_meta;
@@ -64,6 +105,24 @@ module reset_test;
     release dut.remaining;
     release dut.fast;
     release dut.step;
+    release dut.hold;
+    release dut.cal_meta;
+    release dut.cal_sync;
+    release dut.cal_last;
+    release dut.dc_meta;
+    release dut.dc_sync;
+    release dut.searching;
+    release dut.search_tap;
+    release dut.tap_edge;
+    release dut.trial_bit;
+    release dut.final_decision;
+    release dut.stored_sign;
+    release dut.stored_code;
+    release dut.valid;
+    release dut.trim_s;
+    release dut.trim;
+    release dut.trim_h;
+    release dut.comp_clk;
   endtask
 
   // Unknown or random pins, chosen per trial.
@@ -71,9 +130,15 @@ module reset_test;
     if (unknown) begin
       gain  = 3'bx;
       count = 8'bx;
+      cal   = 1'bx;
+      dc    = 1'bx;
+      comp  = 1'bx;
     end else begin
       gain  = $random(seed);
       count = $random(seed);
+      cal   = $random(seed);
+      dc    = $random(seed);
+      comp  = $random(seed);
     end
   endtask
 
@@ -82,6 +147,9 @@ module reset_test;
     rst_n = 1'bx;
     gain  = 3'bx;
     count = 8'bx;
+    cal   = 1'bx;
+    dc    = 1'bx;
+    comp  = 1'bx;
 
     // ASSERTION FROM AN UNKNOWN STATE WITHOUT A CLOCK
     #1000 rst_n = 1'b0;
@@ -106,10 +174,10 @@ module reset_test;
         sample("while in reset");
       end
 
-      // release with known pins, outputs must stay known
+      // release with known pins, outputs must stay known through a search
       scramble_pins(1'b0);
       #(PERIOD / 4) rst_n = 1'b1;
-      repeat (30) begin
+      repeat (160) begin
         if ($random(seed) % 8 == 0) scramble_pins(1'b0);
         cycle();
         #1 sample("after release");

@@ -48,8 +48,20 @@ def test_stab_bench_has_channel_loads(computed):
 def test_every_block_net_is_placed():
     nets = floorplan.channel_nets()
     cells = {cell for pins in nets.values() for cell, _ in pins}
-    assert cells == {name for row in floorplan.ROWS for name in row}
+    assert cells == {name for row in floorplan.ROWS for name in row} | set(floorplan.UNDRAWN)
     assert ("pbs_gainnet", "fp") in nets["fp"] and ("pbs_injector", "fp") in nets["fp"]
+
+
+def test_undrawn_blocks_have_estimated_loads():
+    # every net from an undrawn block to a drawn one carries an estimate
+    with open(os.path.join(ROOT, "circuits", "pbs_channel.spice")) as handle:
+        section = handle.read().split("* WIRE LOADS OF THE UNDRAWN BLOCKS")[1].split("* WIRE LOADS\n")[0]
+    estimated = {line.split()[1] for line in section.splitlines() if line.startswith("ce_")}
+    drawn = {name for row in floorplan.ROWS for name in row}
+    for net, pins in floorplan.channel_nets().items():
+        cells = {cell for cell, _ in pins}
+        if net not in ("vdd", "vss") and cells & set(floorplan.UNDRAWN) and cells & drawn:
+            assert net in estimated, net
 
 
 def test_missing_pin_stops(computed):

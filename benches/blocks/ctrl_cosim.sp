@@ -17,19 +17,27 @@ vc2 count2 0 {tie2*vdd}
 vc1 count1 0 {tie1*vdd}
 vc0 count0 0 {tie0*vdd}
 
+* No search: cal, dc and comp stay low.
+vcal cal 0 0
+vdc dc 0 0
+vcomp comp 0 0
+
 * INPUT BRIDGES
-ain [count7 count6 count5 count4 count3 count2 count1 count0 gain2 0 0 rst_n clk]
-+   [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_g2 d_g1 d_g0 d_rst d_clk] to_logic
+ain [comp dc cal count7 count6 count5 count4 count3 count2 count1 count0 gain2 0 0 rst_n clk]
++   [d_comp d_dc d_cal d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_g2 d_g1 d_g0 d_rst d_clk] to_logic
 .model to_logic adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1n fall_delay=1n)
 
 * LOGIC
 * d_cosim passes the first bit of each list to the top bit of the vector.
-actrl [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_g2 d_g1 d_g0 d_rst d_clk]
-+     [d_fast d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] pbs_ctrl
+actrl [d_comp d_dc d_cal d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_g2 d_g1 d_g0 d_rst d_clk]
++     [d_comp_clk d_valid4 d_valid3 d_valid2 d_valid1 d_valid0 d_busy d_comp_en d_hold d_trim_h
++      d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_trim_s d_step3 d_step2 d_step1
++      d_fast d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] pbs_ctrl
 .model pbs_ctrl d_cosim(simulation="$ROOT/build/cosim/pbs_ctrl_cosim.so" delay=1n)
 
 * OUTPUT BRIDGES
 aout [d_fast d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] [fast sel4 sel3 sel2 sel1 sel0] to_analog
+asearch [d_busy d_hold d_trim_h d_t7] [busy hold trim_h t7] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=3n t_fall=3n)
 
 * DRIVER INVERTERS
@@ -52,7 +60,7 @@ cl_sel0 sel0_b 0 5f
 
 .control
 set num_threads=1
-save clk gain2 fast sel4 sel0 fast_b sel4_b sel0_b vdd
+save clk gain2 fast sel4 sel0 fast_b sel4_b sel0_b vdd busy hold trim_h t7
 tran 20n 1m
 
 * NORMALISED WAVEFORMS
@@ -89,10 +97,22 @@ meas tran sel0_v find v(sel0) at=990u > /dev/null
 meas tran sel4_b_v find v(sel4_b) at=990u > /dev/null
 meas tran fast_b_v find v(fast_b) at=990u > /dev/null
 
+* SEARCH LINES
+* With cal low none of them may rise after the logic's first edge.
+let busy_max = -1
+let hold_max = -1
+let trim_h_max = -1
+let t7_max = -1
+meas tran busy_max max v(busy) from=10u to=1m > /dev/null
+meas tran hold_max max v(hold) from=10u to=1m > /dev/null
+meas tran trim_h_max max v(trim_h) from=10u to=1m > /dev/null
+meas tran t7_max max v(t7) from=10u to=1m > /dev/null
+
 * FIGURES
 let ok = t_fast_on1 gt 0 and t_fast_off1 gt 0 and t_fast_on2 gt 0 and t_fast_off2 gt 0
 let ok = ok and t_gain gt 0 and t_sel4 gt 0 and t_fast_b_fall gt 0
 let ok = ok and sel4_v ge 0 and sel0_v ge 0 and sel4_b_v ge 0 and fast_b_v ge 0
+let ok = ok and busy_max ge 0 and hold_max ge 0 and trim_h_max ge 0 and t7_max ge 0
 if ok
   let fast_reset_us = (t_fast_off1 - t_fast_on1)*1e6
   let fast_us = (t_fast_off2 - t_fast_on2)*1e6
@@ -108,6 +128,8 @@ if ok
   echo "sel0_v = $&sel0_v"
   echo "sel4_b_v = $&sel4_b_v"
   echo "fast_b_v = $&fast_b_v"
+  let search_lines_v = busy_max + hold_max + trim_h_max + t7_max
+  echo "search_lines_v = $&search_lines_v"
 else
   echo "ctrl_cosim error: an edge or level was not found"
 end

@@ -15,7 +15,7 @@ vd d 0 dc 0 ac 1
 bip vip 0 v = half + v(d) / 2
 bin vin 0 v = half - v(d) / 2
 
-xinj vdd vss vip vin fp fn ib pbs_injector
+xinj vdd vss vip vin fp fn ib vss pbs_injector
 
 .control
 set num_threads=1

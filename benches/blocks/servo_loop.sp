@@ -39,7 +39,7 @@ clb outb 0 2p
 xrep vdd vss ibr fast 0 0 0 vbn vbn vbp pbs_replica
 xres vdd vss outa xp outb xn vbn vbp pbs_pseudores
 xint vdd vss xp xn xp xn intp intn vcm ibi cm cm pbs_integrator
-xinj vdd vss intn intp fa fb ibj pbs_injector
+xinj vdd vss intn intp fa fb ibj vss pbs_injector
 
 .control
 set num_threads=1

@@ -1,0 +1,71 @@
+offset search of tap 4 alone at 36 dB with 40 mV input DC, then DC mode, with a 10 kHz tone on during the search when tone=1
+.include $ROOT/circuits/pbs_channel.spice
+
+.param tone=0
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vbias_supply bsup 0 {vdd}
+ibias bsup ibias dc 10u
+
+* SOURCE, 100 OHM PER SIDE
+vip srcp 0 sin({vdd/2 + 0.02} {tone * 2.5m} 10k)
+vin srcn 0 sin({vdd/2 - 0.02} {-tone * 2.5m} 10k)
+rsp srcp inp 100
+rsn srcn inn 100
+
+* SEQUENCER PINS
+* Count 32, reset released at 10 us, cal from 20 to 40 us, dc high, gain code 4.
+vrst rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
+vcal cal 0 pwl(0 0 20u 0 20.005u {vdd} 40u {vdd} 40.005u 0)
+vdc dc 0 {vdd}
+vg0 g0 0 0
+vg1 g1 0 0
+vg2 g2 0 {vdd}
+vc0 c0 0 0
+vc1 c1 0 0
+vc2 c2 0 0
+vc3 c3 0 0
+vc4 c4 0 0
+vc5 c5 0 {vdd}
+vc6 c6 0 0
+vc7 c7 0 0
+
+* SEQUENCER
+.include $ROOT/benches/sequencer_tap4.inc
+
+* ADC LOAD
+clp outp 0 2p
+cln outn 0 2p
+
+xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* As in the tone bench, the bridges hold code 0 in slow mode until the first
+* clock edge has loaded the reset state.
+op
+let vsup = v(vdd)
+set vsupply = "$&vsup"
+altermod out_sel0 out_low = $vsupply
+altermod out_fast out_high = 0
+altermod out_step1 out_high = 0
+altermod out_step2 out_high = 0
+altermod out_step3 out_high = 0
+save outp outn busy valid4
+stop when time > 3u
+tran 0.5u 150u 0 1u
+altermod out_sel0 out_low = 0
+altermod out_fast out_high = $vsupply
+altermod out_step1 out_high = $vsupply
+altermod out_step2 out_high = $vsupply
+altermod out_step3 out_high = $vsupply
+delete all
+resume
+let vd = v(outp) - v(outn)
+wrdata search_tap4.dat vd busy valid4
+.endc
+.end
