@@ -51,6 +51,29 @@ Pins
      - pbs_channel
      - in
      - servo mode lines from pbs_ctrl, at most one high
+   * - ts, t0 to t7, th
+     - pbs_channel
+     - in
+     - trim sign, magnitude (t0 is the LSB) and half-LSB unit from pbs_ctrl;
+       all low gives no trim current
+   * - hold
+     - pbs_channel
+     - in
+     - turns the injector's tails and sources off
+   * - comp_en
+     - pbs_channel
+     - in
+     - enables the comparator's bias
+   * - clk
+     - pbs_channel
+     - in
+     - comparator clock from comp_clk: reset while high, decision at the
+       falling edge
+   * - comp
+     - pbs_channel
+     - out
+     - high when outp > outn, held until the next decision, low while
+       comp_en is low
    * - clk
      - pbs_ctrl
      - in
@@ -72,6 +95,101 @@ Pins
      - pbs_ctrl
      - out
      - registered, to the channel's pins of the same names
+   * - cal
+     - pbs_ctrl
+     - in
+     - a rising edge starts a search, synchronised by two flops
+   * - dc
+     - pbs_ctrl
+     - in
+     - DC mode after a search, synchronised by two flops
+   * - comp
+     - pbs_ctrl
+     - in
+     - from the comparator, taken at the rising edge without a synchroniser,
+       because the comparator decided at the falling edge 2 µs before
+   * - trim_s, trim[7:0], trim_h, hold, comp_en
+     - pbs_ctrl
+     - out
+     - registered, to the channel's ts, t0 to t7, th, hold and comp_en
+   * - comp_clk
+     - pbs_ctrl
+     - out
+     - from a falling-edge flop, high for one clock before each decision
+   * - busy, valid[4:0]
+     - pbs_ctrl
+     - out
+     - busy is high during a search; valid[k] is high when tap k holds a
+       trim, cleared at reset and at the start of a search
+
+Offset search and modes
+-----------------------
+
+A search is started by a rising edge of cal and takes 120 clocks after the
+two clocks of the cal synchroniser. The servo is held (hold high) and the
+comparator enabled for its whole length, and the taps are searched in order 0
+to 4, each for 24 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks of a tap
+     - Trim lines
+     - Decision
+   * - 0 to 1
+     - zero, tap selected at clock 0
+     - none, the output settles
+   * - 2 to 3
+     - zero
+     - sign, ts = comp
+   * - 4 to 19
+     - each magnitude bit from t7 to t0 set for two clocks
+     - bit kept while comp still equals the sign
+   * - 20 to 21
+     - final code c
+     - first check
+   * - 22 to 23
+     - c + 1
+     - second check; the tap is valid when the two checks differ and
+       c is below 255
+
+Each trial code changes on a rising edge. comp_clk rises at the next falling
+edge and falls at the one after, 6 µs after the code changed, when the
+comparator decides, and the logic takes comp at the following rising edge. The
+stored trim of a tap is its sign and c, applied with th high, so the residual
+lies within half an LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Entered by
+     - Servo
+     - Trim lines
+     - Gain change
+   * - servo
+     - reset, dc low after a search, or the selected tap not valid
+     - running
+     - zero
+     - fast mode and the three exit steps
+   * - search
+     - rising edge of cal
+     - held
+     - the search's trial codes
+     - ignored until the search ends
+   * - DC
+     - dc high after a search, with the selected tap valid
+     - held
+     - stored trim of the selected tap
+     - the trim changes with the tap in the same clock; a tap not valid
+       returns to servo mode
+
+Leaving hold (a search that ends in servo mode, dc falling, or a change to a
+tap that is not valid) starts fast mode and the exit steps as a gain change
+does, because the integrator wanders while it is held. Reset during a search
+clears the stored trims and the valid flags. A search needs a quiet input:
+with a signal present the check decisions agree, and the tap stays in servo
+mode.
 
 Operating and bench conditions
 ------------------------------
@@ -142,6 +260,17 @@ at typical only, and the fn bench measures it at every corner over its last
 millisecond. The noise is an estimate from ``.noise`` at the slow-mode
 operating point, because ngspice's devices are silent in transient and it has
 no periodic noise analysis.
+
+The rows of the offset search run the channel with the logic through d_cosim.
+The search bench searches all five taps at every corner without mismatch, then
+steps the gain pins through the five codes in DC mode (the residual of each
+tap), applies a 5 mV input step at 36 dB (the DC-mode gain) and leaves DC mode
+with the 10 kHz tone on. The search_tap4 bench uses a build of the same logic
+that searches tap 4 alone; it gives the mismatch row at tt and the case with
+the tone on during the search. The dcmode bench repeats the search's decisions
+with ideal comparisons in operating points at 27 C, then holds the trim at
+−40 C and 105 C and at vdd ± 2 %. The trim DAC and the comparator are
+simulated from their schematics in every channel bench.
 
 .. include:: results.rst
 

@@ -14,7 +14,7 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
-CHANNEL = "transistors, whole channel extracted"
+CHANNEL = "transistors, seven blocks extracted, trim DAC and comparator from schematics"
 
 # row, label, limit, source, format, kind (worst picks max, min, the largest magnitude, or range)
 ROWS = [
@@ -46,6 +46,19 @@ ROWS = [
     ("model_agreement", "Model against transistors, slow corner, five codes (%)", "≤ 15",
      "model and " + CHANNEL, "{:.1f}", "max"),
     ("model_corner", "c) on the model, five codes (Hz)", "30 to 600", "model", "{:.0f}", "range"),
+    ("search_offset", "DC-mode offset at tap 4 after a search, \\|mean\\| + 3σ of 30 samples (mV)", "≤ 20",
+     CHANNEL, "{:.1f}", "abs"),
+    ("search_residual", "DC-mode offset after one search, worst of five taps (mV)", "≤ 20", CHANNEL, "{:.1f}",
+     "max"),
+    ("search_valid", "Taps valid after a quiet search", "5", CHANNEL, "{:.0f}", "min"),
+    ("search_tap4_valid", "Tap 4 valid after a quiet search of tap 4 alone", "1", CHANNEL, "{:.0f}", "min"),
+    ("search_tone_valid", "Tap 4 valid after a search with the tone on", "0", CHANNEL, "{:.0f}", "max"),
+    ("search_time", "Search time, cal to busy low (µs)", "≤ 500", CHANNEL, "{:.0f}", "max"),
+    ("dc_gain", "DC-mode gain error for a 5 mV step at 36 dB (dB)", "±0.5", CHANNEL, "{:.3f}", "range"),
+    ("dc_exit_settling", "DC mode left with the tone on, settling (µs)", "≤ 500", CHANNEL, "{:.0f}", "max"),
+    ("search_drift", "DC-mode output drift, trim of a 27 C search held (mV/K)", "±0.5", CHANNEL, "{:.3f}",
+     "range"),
+    ("noise_trim", "f) with the trim at full scale (µVrms)", "≤ 30", CHANNEL + ", .noise", "{:.1f}", "max"),
 ]
 
 
@@ -119,6 +132,30 @@ def supply_table(run):
     return table(["Figure"] + CORNERS, body)
 
 
+def search_table(run):
+    body = []
+    for tap in range(5):
+        entries = []
+        for corner in CORNERS:
+            figures = read_log(os.path.join(run, "spec", "search", corner, "post.log"))
+            name = f"residual_tap{tap}_mv"
+            if not figures.get(name):
+                fail(f"search at {corner} printed no {name}")
+            entries.append(f"{figures[name][0]:.1f}")
+        body.append([f"DC-mode offset at tap {tap} after one search (mV)"] + entries)
+    for name, label, fmt in (("drift_mv_per_k", "Drift, −40 to 105 C (mV/K)", "{:.3f}"),
+                             ("supply_mv_per_mv", "Supply sensitivity, vdd ± 2 % (mV/mV)", "{:.2f}"),
+                             ("trim_code", "Trim code found at 27 C, tap 4", "{:.0f}")):
+        entries = []
+        for corner in CORNERS:
+            figures = read_log(os.path.join(run, "spec", "dcmode", corner, "run.log"))
+            if not figures.get(name):
+                fail(f"dcmode at {corner} printed no {name}")
+            entries.append(fmt.format(figures[name][-1]))
+        body.append([label] + entries)
+    return table(["Figure"] + CORNERS, body)
+
+
 def apart(model, transistor):
     return f"{(model - transistor) / transistor * 100:+.0f} %"
 
@@ -178,6 +215,9 @@ def main():
         ".. _supply:",
         "",
         supply_table(run),
+        ".. _search:",
+        "",
+        search_table(run),
         ".. _model:",
         "",
         model_table(run, values),

@@ -17,7 +17,8 @@ sys.path.insert(0, os.path.join(ROOT, "sizing"))
 import kit  # noqa: E402
 import measure  # noqa: E402
 
-CELLS = ["pbs_bias", "pbs_ota", "pbs_gainnet", "pbs_replica", "pbs_pseudores", "pbs_integrator", "pbs_injector"]
+CELLS = ["pbs_bias", "pbs_ota", "pbs_gainnet", "pbs_replica", "pbs_pseudores", "pbs_integrator", "pbs_injector",
+         "pbs_trimdac", "pbs_comp"]
 INPUT_DC = 0.04
 OFFSET_SAMPLES = 30
 
@@ -673,7 +674,7 @@ def channel_bench(workdir, bench, header, netlist):
         lines = handle.read().splitlines()
     channel = os.path.join(ROOT, "circuits", "pbs_channel.spice")
     body = [lines[0], f".include {header}", f".include {netlist}", f".include {channel}"]
-    body += [line for line in lines[1:] if "circuits/pbs_channel.spice" not in line]
+    body += [line.replace("$ROOT", ROOT) for line in lines[1:] if "circuits/pbs_channel.spice" not in line]
     with open(os.path.join(workdir, f"{bench}.sp"), "w") as handle:
         handle.write("\n".join(body) + "\n")
     if not os.environ.get("SPICE_USERINIT_DIR"):

@@ -18,6 +18,12 @@ whole channel extracted from those layouts.
 The sequencer is synthesisable SystemVerilog and runs inside the transistor
 benches through ngspice's d_cosim.
 
+A clocked comparator on the outputs and a trim DAC into F let the sequencer
+search a trim code for each of the five taps. With the pin dc high after a
+search, the channel runs in DC mode: the servo is held, the stored trim of the
+selected tap cancels the offset, and static input changes pass. The trim DAC
+and the comparator are simulated from their schematics and are not drawn yet.
+
 ```
            100 ohm (source)              Cf
  inp ──/\/\──┬─ R1 ─T1─ R2 ─T2 ... R5 ─T5   ┌──||──┐
@@ -35,8 +41,12 @@ benches through ngspice's d_cosim.
                  └──────────────┘ └───────────────┘ └───────▲────────┘
  gain[2:0], count[7:0]  ┌──────────┐ sel[4:0]       ┌───────┴────────┐
  clk 250 kHz, rst_n ───►│ pbs_ctrl ├──────────────► │  pbs_replica   │
-                        │   (SV)   ├ fast, step ──► │ mode currents  │
-                        └──────────┘                └────────────────┘
+ cal, dc ──────────────►│   (SV)   ├ fast, step ──► │ mode currents  │
+ busy, valid[4:0] ◄─────┤  search  ├ hold ────────► pbs_injector off
+                        │          ├ trim lines ──► pbs_trimdac ──► F (fp, fn)
+                        │          ├ comp_clk ────► pbs_comp ◄── outp, outn
+                        └────▲─────┘                    │
+                             └──────── comp ────────────┘
  ibias 10 uA ──► pbs_bias ──► every block, vcm = vdd/2
 ```
 
@@ -54,6 +64,11 @@ gain code, because the injected current always leaves through Rf.
 | sel0 to sel4 | in | one-hot tap select from pbs_ctrl (code k selects 4·2^k V/V) |
 | fast | in | servo fast mode from pbs_ctrl |
 | step1 to step3 | in | servo exit steps from pbs_ctrl, one at a time |
+| ts, t0 to t7, th | in | trim sign, magnitude (t0 is the LSB) and half-LSB unit from pbs_ctrl |
+| hold | in | turns the injector's tails and sources off |
+| comp_en | in | enables the comparator, at most 1 µA while low |
+| clk | in | comparator clock (comp_clk of pbs_ctrl): reset while high, decision at the falling edge |
+| comp | out | comparator decision, high when outp > outn, held until the next decision |
 
 pbs_ctrl has clk, rst_n, gain[2:0] and count[7:0], and drives sel[4:0], fast
 and step[2:0]. Codes 5 to 7 select 36 dB. A change of the decoded tap, or reset
@@ -73,6 +88,36 @@ the benches use, because fast mode only has to carry the DC change.
 The corners scale the slow corner by the pseudo-resistance of each mode from
 the replica_modes block deck at tt (schematic). doc/exit_steps.md gives the
 reasoning and the model's comparison of schedules.
+
+## Offset search and DC mode
+
+pbs_ctrl also has the inputs cal, dc and comp, and the outputs ts, t[7:0], th,
+hold, comp_en, comp_clk, busy and valid[4:0]. A rising edge of cal starts a
+search. The servo is held and the comparator enabled, and each tap 0 to 4 is
+selected in turn for 24 clocks: two clocks of settling, the sign and eight
+magnitude bits at two clocks each, then the final code c and c + 1 once more.
+The trial code changes on a rising edge, comp_clk falls 6 µs later and the
+comparator decides, and the bit is taken at the next rising edge. A tap is
+valid only if the last two decisions differ, so a signal present during the
+search marks the tap not valid instead of storing a wrong trim. The stored trim
+is c with the half-LSB unit on, which rounds the residual to within half an
+LSB. A search takes 120 clocks, 480 µs at 250 kHz, plus the two clocks of the
+cal synchroniser.
+
+| Mode | Entered by | Servo | Trim | Gain change |
+|---|---|---|---|---|
+| servo | reset, dc low, or a tap not valid | running | zero | fast mode and exit steps |
+| search | rising edge of cal | held | successive approximation | ignored until the end |
+| DC | dc high after a search, selected tap valid | held | stored code of the selected tap | code changes in the same clock; a tap not valid returns to servo mode |
+
+Leaving hold (the end of a search that leaves servo mode, dc falling, or a tap
+that is not valid) starts fast mode and the exit steps, as a gain change does,
+because the integrator wandered while it was held. The trim DAC gives
+±(code + th/2) LSB per side from a reference of vdd/4 across a string of the
+gain network's own 10 kΩ unit, so one LSB moves the output by about 12.8 mV at
+1.8 V, a resistor ratio times vdd, at every tap. A stored trim therefore follows
+the supply, at about −1.4 mV of output per mV of vdd at 36 dB with 40 mV in,
+as a ratiometric sensor's offset does too.
 
 ## Results at typical
 
@@ -139,9 +184,10 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main-function bench at tt and writes `build/fn_tt.png` |
-| `make layout` | draws the seven blocks into `build/gds/` |
+| `make layout` | draws the seven drawn blocks into `build/gds/` |
 | `make floorplan` | places the seven blocks, writes the wire loads between them into pbs_channel and the stab bench, and draws doc/channel.png |
 | `make mismatch` | the slow corner over 30 mismatch samples at tt, and the tone case over 10 at ss_hot |
+| `make search-mismatch` | the DC-mode offset after a tap-4 search over 30 mismatch samples at ss_cold, ss_hot and ff_hot |
 | `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make tables` | sweeps gm/ID, gm/gds, current density and fT of the four core devices at every corner into `build/sizing/` |
@@ -161,8 +207,9 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
 corners of the specification on the whole extracted channel, holds each
 figure to the locked limits and to the project's own rows (tone_settling,
-offset_corners, stability_replica, gain_mismatch, model_corner), and plants
-the faults of tests/faults/ in copies. The skipped exit steps are planted
+offset_corners, stability_replica, gain_mismatch, model_corner and the rows of
+the offset search and DC mode), and plants the faults of tests/faults/ in
+copies. The skipped exit steps are planted
 twice: the logic bench catches them in every run, and the tone rows catch
 them under `--release`, because rerunning the tone bench at every corner, sign
 and phase takes about 13 minutes. The integrator capacitor slip is also
@@ -170,6 +217,11 @@ planted twice, against the hp bench and against the model's own corner
 (model_corner). The tap slip of the gain network (swapped_tap_switches) is
 planted in its schematic and its layout together, because the channel
 simulates the extraction.
+The search's bit order reversed (search_bit_order_reversed) is caught by the
+logic bench. The comparator's inputs crossed (comp_inputs_crossed) is planted
+twice: the quiet search of tap 4 catches it in every run, and the mismatch
+row search_offset catches it under `--release`, because that entry reruns 30
+transistor-level searches.
 
 Each block has a configuration of its own (signoff/pbs_*.toml) in which
 Magic's and KLayout's DRC, netgen's LVS and one row on that block alone are
