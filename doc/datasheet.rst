@@ -5,17 +5,22 @@ putbackservo is a fully differential, DC-coupled programmable-gain channel for
 SKY130 with five gains from 12 to 36 dB and an analog servo that removes up to
 40 mV of input offset. The servo's slow high-pass corner sits near 130 Hz, and
 after every gain change a sequencer holds a fast corner and leaves it through
-three exit steps, so the output is back within 50 mV well inside 500 µs.
+three exit steps, so the output is back within 50 mV well inside 500 µs. A
+comparator and a successive-approximation search store a trim for each tap,
+and in DC mode the servo is held while the stored trim removes the offset, so
+static input changes pass.
 
 Every transistor figure here comes from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of 169d810 on 2026-12-23 between 16:55 and 17:11 UTC. In that run the
-whole channel was extracted: all seven blocks (pbs_bias, pbs_gainnet,
+clone of d9367f3 on 2026-12-23 between 21:33 and 22:11 UTC, unless a section
+names another run. In that run the seven drawn blocks (pbs_bias, pbs_gainnet,
 pbs_ota, pbs_replica, pbs_pseudores, pbs_integrator and pbs_injector) were
-simulated from their drawn layouts with the capacitance that Magic finds, and
-the nets between them carry the loads of the floorplan in doc/channel.png.
-Model figures come from the model bench of the same run, whose parameters are
-block simulations at the same corner on the same netlists.
+simulated from their layouts with the capacitance that Magic finds, the nets
+between them carry the loads of the floorplan in doc/channel.png, and the trim
+DAC (pbs_trimdac) and comparator (pbs_comp) were simulated from their
+schematics with an estimated 9 fF of wire on each net they share with the
+channel. Model figures come from the model bench of the same run, whose
+parameters are block simulations at the same corner on the same netlists.
 
 Pins
 ----
@@ -191,6 +196,95 @@ clears the stored trims and the valid flags. A search needs a quiet input:
 with a signal present the check decisions agree, and the tap stays in servo
 mode.
 
+Blocks of the offset search
+---------------------------
+
+The trim DAC and the comparator are not drawn yet. Their figures below come
+from their block decks on the schematic (``python3 sizing/runblock.py DECK
+--corner C``), run on 2026-12-23 with the netlists of this release. The
+trim DAC's reference is vdd/4 across 72 units of the gain network's 10 kΩ
+resistor, mirrored into P and N arrays of 512 half-LSB units whose gate lines
+are filtered by a pseudo-resistor and 10 pF. The comparator is a static
+preamplifier (standard-Vt pair, W 12 µm, L 1 µm, 250 kΩ loads), a StrongARM
+latch and an SR latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (deck)
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - DAC LSB current (trimdac_codes)
+     - about 10 nA
+     - 10.8 nA
+     - 9.0 nA
+     - 12.9 nA
+   * - DAC DNL, every code, without mismatch (trimdac_codes)
+     - ≤ 0.5 LSB
+     - 0.007
+     - 0.029
+     - 0.009
+   * - DAC INL (trimdac_codes)
+     - printed
+     - 0.007
+     - 0.039
+     - 0.008
+   * - DAC common-mode current into F at full scale (trimdac_codes)
+     - ≤ 0.3 µA
+     - 0.001 µA
+     - 0.004 µA
+     - 0.0001 µA
+   * - DAC supply current, any code (trimdac_codes)
+     - ≤ 10 µA
+     - 6.8 µA
+     - 5.7 µA
+     - 8.3 µA
+   * - DAC differential current with every line low (trimdac_codes)
+     - under 100 pA
+     - 0.04 pA
+     - 0.02 pA
+     - 53 pA
+   * - DAC noise at full scale referred to the input at 36 dB, 1 kHz
+       (trimdac_noise)
+     - ≤ 8 nV/√Hz
+     - 4.3 nV/√Hz
+     - not run
+     - not run
+   * - Comparator offset σ (comp_offset, 30 seeds at tt, 10 at the others)
+     - ≤ 3 mV
+     - 1.63 mV
+     - 2.08 mV
+     - 2.14 mV
+   * - Comparator decision at 1 mV overdrive (comp_delay)
+     - ≤ 200 ns at ss_cold
+     - 1.5 ns
+     - 2.5 ns
+     - 1.0 ns
+   * - Comparator differential kickback, 100 mV in (comp_kickback)
+     - ≤ 1 mV
+     - 0.52 mV
+     - 0.40 mV
+     - 0.58 mV
+   * - Comparator current, enabled (comp_current)
+     - ≤ 20 µA
+     - 4.2 µA
+     - 3.1 µA
+     - 5.6 µA
+   * - Comparator current, disabled (comp_current)
+     - ≤ 1 µA
+     - 0.06 nA
+     - 0.02 nA
+     - 0.59 nA
+
+The DAC adds 105 fF at fp and 189 fF at fn at full scale and 40 and 20 fF with
+every line low (trimdac_noise at tt), against a budget of about 100 fF. Its
+DNL over five mismatch seeds at tt reached 1.32 and 0.81 LSB in two of them,
+against half an LSB. Both stand in signoff/pending. The comparator adds about
+86 fF differentially at its inputs. Its offset decks clock it at 1 µs instead
+of 4 µs.
+
 Operating and bench conditions
 ------------------------------
 
@@ -350,9 +444,10 @@ Sequencer timing
 
 The figures below are the logic's at 250 kHz, as its self-checking testbench
 and the Icarus reset test (tb/run_rtl.sh) check them. In the sign-off run
-named above the testbench compared 7084 cycles with no failure and the reset
+named above the testbench compared 56127 output samples, at every clock edge
+and including the offset search and the modes, with no failure, and the reset
 test found no unknown output. The stock flow routed pbs_ctrl on sky130hd with
-no violation, 3197 ns of setup slack at the slow corner and 0.064 ns of hold
+no violation, 1197 ns of setup slack at the slow corner and 0.078 ns of hold
 slack at the fast corner, both with a 5 % derate.
 
 .. list-table::

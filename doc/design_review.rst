@@ -292,10 +292,101 @@ and 20 µm. LVS catches it in every run. The channel's fault of row a),
 swapped_tap_switches, now puts the switches of codes 3 and 4 on each other's
 taps in the schematic and the layout together, and gain_error catches it.
 
+Review of the plan beyond the specification
+-------------------------------------------
+
+Before the offset search was built, its plan was read against the
+specification and the landed channel's figures, and seven cases were worked
+through by hand. The fixes went into the plan before any circuit. Figures in
+the last column come from the ``.ci/run`` of d9367f3 (2026-12-23, 21:33 to
+22:11 UTC), in which the seven drawn blocks were simulated from their
+extracted layouts and the trim DAC and comparator from their schematics,
+unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-21
+     - A hold switch across each integrating capacitor sees about ±130 mV in
+       servo mode at 36 dB with 40 mV, and its off-current flows into a
+       summing node fed by 1.2 GΩ: 2.4 mV of output offset per pA, about
+       65 mV at ff_hot for a minimum low-Vt switch.
+     - blocks d at ff_hot
+     - No switch touches the summing nodes. hold pulls the injector's two
+       bias lines to their rails, so its tails and sources stop together.
+       No new device touches a summing node, so the offset budget gains no
+       leakage line.
+     - offset and offset_corners with the hold switches, trim DAC and
+       comparator in the netlist: 10.4 mV at tt and 10.8 mV worst (ss_hot).
+       pbs_injector's hold rows on its extraction: 884 pA differential and
+       27.8 nA common mode at ff_hot with hold high
+   * - DR-22
+     - Trimmed-servo mode without fast mode trusts a trim that may be stale,
+       for example searched at 27 C and used at 105 C.
+     - blocks e in that mode
+     - Open with trimmed-servo mode, which is not built. In this build the
+       stored trims are used in DC mode only.
+     - not covered yet
+   * - DR-23
+     - A sign-magnitude search with its threshold at zero truncates, so the
+       residual lies on the offset's side, and a 1 LSB DNL allows codes two
+       LSB wide.
+     - blocks the DC-mode offset goal
+     - The search compares at c·LSB with the half unit off and stores c with
+       it on, so the residual is within half an LSB. DNL without mismatch
+       stays within 0.03 LSB at every corner.
+     - search_residual, worst of five taps over the four corners 6.4 mV
+       (tt); search_offset 13.7 mV at tt over 30 samples; trimdac_codes.sp
+       at tt, ss_cold and ff_hot (DNL 0.007, 0.029 and 0.009 LSB, monotonic)
+   * - DR-24
+     - An LSB from the bench current follows Rf's temperature coefficient,
+       about 1.3 mV/K of output at full scale.
+     - blocks DC mode over temperature
+     - The LSB is vdd/4 across a string of the gain network's 10 kΩ unit, so
+       the output step is a resistor ratio times vdd. The remaining supply
+       dependence is stated.
+     - search_drift, 0.044 to 0.058 mV/K over the four corners, and −1.4 mV
+       of output per mV of vdd at tt (dcmode bench)
+   * - DR-25
+     - A vote over many decisions cannot take a tone out of the search in
+       any practical time, so a signal present makes the search decide on
+       the signal.
+     - the search-time row and the plan's claim
+     - No vote. The final code and the one above are compared once more and
+       the tap is valid only if they disagree.
+     - search_tone_valid: tap 4 not valid with the tone on at tt and ss_hot;
+       search_valid and search_tap4_valid: every tap valid with a quiet
+       input at every corner
+   * - DR-26
+     - Thirty transistor-level searches at each of four corners would take CI
+       far past its time.
+     - CI
+     - The mismatch row searches tap 4 alone, with a build of the logic that
+       starts there, and runs its 30 samples at tt. The other three corners
+       are ``make search-mismatch``.
+     - The clean-clone run times in the README. CI still takes longer than
+       30 minutes and 150 CPU-minutes, and both stand in signoff/pending.
+   * - DR-27
+     - Turning the injector off and on again without re-acquiring steps the
+       output by about Gm·Rf times the integrator's offset and takes about
+       1.3 ms to settle.
+     - degrades the end of a search and DC mode left
+     - Leaving hold starts fast mode and the exit steps, as a gain change
+       does.
+     - dc_exit_settling, DC mode left with the tone on: 87 µs at tt and
+       196 µs worst (ss_cold)
+
 Changes after the review
 ------------------------
 
-Three departures from the reviewed plan have not had a review of their own yet.
+Three departures from the reviewed plan of the channel, and three from that of
+the offset search, have not had a review of their own yet.
 
 - The pseudo-resistor followers have their bodies tied to the gate node they
   drive, so each pair's followers need an isolated p-well in deep n-well. Each
@@ -309,3 +400,13 @@ Three departures from the reviewed plan have not had a review of their own yet.
   a zero under the fast-mode crossing at ff_hot. The dominant pole stays at
   the capacitor. With it, the tone bench gave 91 to 212 µs at tt (servo core
   extracted, `signoff sim` at 04:40 UTC on 2026-12-23).
+- pbs_ctrl drives the comparator's clock itself (comp_clk, a falling-edge
+  flop), once for each decision, where the plan clocked the comparator on
+  every cycle. It halves the comparator's decisions and kickback, and the
+  channel's search benches take half the time steps.
+- pbs_ctrl has a parameter FIRST_TAP, 0 in the product, which a bench build
+  sets to 4 so that the mismatch row searches tap 4 alone.
+- The mismatch row search_offset runs its 30 samples at tt in CI, and the
+  other three corners are a make target, because each sample is a
+  transistor-level search of about a minute.
+

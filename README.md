@@ -122,10 +122,12 @@ as a ratiometric sensor's offset does too.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 169d810 on
-2026-12-23 between 16:55 and 17:11 UTC. The whole channel was extracted: all
-seven blocks were simulated from their drawn layouts with the capacitance that
-Magic finds. The corner is tt, 1.8 V, 27 C, with 40 mV of input DC.
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of d9367f3 on
+2026-12-23 between 21:33 and 22:11 UTC. The seven drawn blocks were simulated
+from their layouts with the capacitance that Magic finds, and the trim DAC and
+comparator from their schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of
+input DC, and every row of the specification runs in servo mode with the trim
+at zero.
 doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt |
@@ -138,7 +140,7 @@ doc/datasheet.rst gives every corner.
 | e) Settling after a 12 to 36 dB change, either sign | ≤ 500 µs | 69 µs |
 | e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 213 µs |
 | f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
-| g) Supply current | ≤ 1.1 mA | 411 µA |
+| g) Supply current, comparator disabled | ≤ 1.1 mA | 418 µA |
 | Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.002 dB |
 | Output DC from power-up with the tone on | ±20 mV | 0.02 mV |
 | Phase margin, main loop, worst code | ≥ 50° | 81° |
@@ -150,15 +152,27 @@ doc/datasheet.rst gives every corner.
 | Model against transistors, slow corner, worst code | ≤ 15 % | 2.7 % |
 | Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.6 Hz |
 | THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
+| DC-mode offset at tap 4 after a search, \|mean\| + 3σ of 30 samples (search_offset) | ≤ 20 mV | 13.7 mV |
+| DC-mode offset after one search, worst of five taps (search_residual) | ≤ 20 mV | 6.4 mV |
+| Taps valid after a quiet search (search_valid, search_tap4_valid) | all | 5 of 5, tap 4 alone 1 |
+| Tap 4 valid with the tone on during the search (search_tone_valid) | not valid | not valid |
+| Search time, cal to busy low (search_time) | ≤ 500 µs | 490 µs |
+| DC-mode gain error for a 5 mV step at 36 dB (dc_gain) | ±0.5 dB | −0.038 dB |
+| DC mode left with the tone on, settling (dc_exit_settling) | ≤ 500 µs | 87 µs |
+| DC-mode drift with a 27 C trim held, −40 to 105 C (search_drift) | ±0.5 mV/K | 0.058 mV/K |
+| f) with the trim at full scale (noise_trim) | ≤ 30 µVrms | 10.0 µVrms |
 
 The worst corners are in the datasheet. The replica loop's margin is lowest in
-fast mode at ff_hot (55.6°), the tone case is slowest at ss_hot (286 µs), and
-the bandwidth is lowest at ss_hot (427 kHz).
-The logic rows come from the same run: the self-checking bench compared 7084
-cycles with no failure, the Icarus reset test found no unknown output, and the
-stock flow routed pbs_ctrl on sky130hd with no violation, 3197 ns of setup slack
-at the slow corner and 0.064 ns of hold slack at the fast corner, both with a
-5 % derate.
+fast mode at ff_hot (55.6°), the tone case is slowest at ss_hot (286 µs), the
+bandwidth is lowest at ss_hot (427 kHz), and leaving DC mode is slowest at
+ss_cold (196 µs). The search's rows are met at every corner they run at, the
+mismatch row at tt only (the other corners are `make search-mismatch`, not run
+yet).
+The logic rows come from the same run: the self-checking bench compared 56127
+output samples with no failure, the Icarus reset test found no unknown output,
+and the stock flow routed pbs_ctrl on sky130hd with no violation, 1197 ns of
+setup slack at the slow corner and 0.078 ns of hold slack at the fast corner,
+both with a 5 % derate.
 
 The model bench of the same run prints the model's own figures beside these.
 At tt the model gives 10.9 mV of offset (|mean| + 3σ of 30 samples of its
@@ -168,7 +182,8 @@ block decks) against 10.4 mV, 10.1 µVrms of noise against 10.2 µVrms, and
 
 ![Differential output from power-up at tt](doc/fn_tt.png)
 
-The plot is the fn bench's record from that run, drawn by benches/plot_fn.py.
+The plot is the fn bench's record from the `.ci/run` of 169d810, before the
+trim DAC and comparator, drawn by benches/plot_fn.py.
 The servo removes the 2.56 V that 40 mV would give at 36 dB within a few
 hundred microseconds of power-up, the exit steps leave no visible step, and the
 10 kHz tone stays.
@@ -231,15 +246,16 @@ of SIGNOFF PASS is signed off. What is not built yet or not met stands in
 signoff/pending, which the test command prints. It now holds only the
 block-level budgets of the plan that are still missed.
 
-The clean-clone `.ci/run` of 169d810 took 963 s on 8 cores and 80 CPU-minutes
-(4656 s user and 158 s system, from `/usr/bin/time`). It ran pytest (120
-passed), the eight configurations, the spec check (28 of 28 rows in 533 s)
-and the five faults (all caught, in 359 s). Spread over 2 cores the same
-CPU time would take about 40 minutes, inside the two hours of CI. That is an
-estimate from the CPU time, not a run on 2 cores. A second clean-clone run, of
-a5f0d29, came after a change to the layout scripts that left every block's
-geometry the same. It took 957 s and 80 CPU-minutes and gave the same
-figures in every row.
+The clean-clone `.ci/run` of d9367f3 took 38 minutes on 8 cores and 238
+CPU-minutes (13998 s user and 264 s system, from `/usr/bin/time`). It ran
+pytest (121 passed), the eight configurations, the spec check and the seven
+faults planted in every run (all caught, in 541 s). Both figures are over the
+30 minutes and 150 CPU-minutes that CI aims at, and stand in signoff/pending.
+Spread over 2 cores the same CPU time would take about two hours, at CI's
+limit. That is an estimate, not a run on 2 cores. The trim DAC and comparator
+add about 4 s to every operating point of the channel, which the 270 sampled
+runs of the offset and gain rows each pay, and search_offset's 30 samples are
+transistor-level searches of about a minute each.
 
 ## Tree
 

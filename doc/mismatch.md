@@ -47,3 +47,14 @@ By sign and phase, the 10 samples give 231 to 311 µs (σ 22.2) and 232 to 304
 phase 90, for the positive and negative sign. The worst sample takes 311 µs
 against the 500 µs of tone_settling, 27 µs more than the worst case without
 mismatch. The run before the resistor gave 90.1 to 305 µs.
+
+## DC-mode offset after a search at the other corners
+
+The project's row search_offset runs the tap-4 search on 30 samples at tt in
+CI (13.7 mV against 20 mV in the `.ci/run` of d9367f3, mean 0.4 mV and σ
+4.4 mV). `make search-mismatch` runs the same 30 samples at ss_cold, ss_hot and
+ff_hot (row search_offset_corners of signoff/studies/mismatch.toml), about 90
+transistor-level searches of a minute each. It has not been run yet, so the
+row stands in signoff/pending. Without mismatch the tap-4 search left −5.1 mV
+at tt and −1.2 mV at ff_hot, and the five-tap search at most 6.4 mV at any tap
+and corner.
