@@ -369,7 +369,8 @@ unless a row names another run.
      - CI
      - The mismatch row searches tap 4 alone, with a build of the logic that
        starts there, and runs its 30 samples at tt. The other three corners
-       are ``make search-mismatch``.
+       are ``make search-mismatch`` (11.2, 11.9 and 15.1 mV at ss_cold,
+       ss_hot and ff_hot, doc/mismatch.md).
      - The clean-clone run times in the README. CI still takes longer than
        30 minutes and 150 CPU-minutes, and both stand in signoff/pending.
    * - DR-27

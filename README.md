@@ -165,9 +165,9 @@ doc/datasheet.rst gives every corner.
 The worst corners are in the datasheet. The replica loop's margin is lowest in
 fast mode at ff_hot (55.6°), the tone case is slowest at ss_hot (286 µs), the
 bandwidth is lowest at ss_hot (427 kHz), and leaving DC mode is slowest at
-ss_cold (196 µs). The search's rows are met at every corner they run at, the
-mismatch row at tt only (the other corners are `make search-mismatch`, not run
-yet).
+ss_cold (196 µs). The search's rows are met at every corner they run at. CI
+runs the mismatch row at tt, and `make search-mismatch` gave 11.2, 11.9 and
+15.1 mV at ss_cold, ss_hot and ff_hot (doc/mismatch.md).
 The logic rows come from the same run: the self-checking bench compared 56127
 output samples with no failure, the Icarus reset test found no unknown output,
 and the stock flow routed pbs_ctrl on sky130hd with no violation, 1197 ns of

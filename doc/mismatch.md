@@ -52,9 +52,17 @@ mismatch. The run before the resistor gave 90.1 to 305 µs.
 
 The project's row search_offset runs the tap-4 search on 30 samples at tt in
 CI (13.7 mV against 20 mV in the `.ci/run` of d9367f3, mean 0.4 mV and σ
-4.4 mV). `make search-mismatch` runs the same 30 samples at ss_cold, ss_hot and
-ff_hot (row search_offset_corners of signoff/studies/mismatch.toml), about 90
-transistor-level searches of a minute each. It has not been run yet, so the
-row stands in signoff/pending. Without mismatch the tap-4 search left −5.1 mV
-at tt and −1.2 mV at ff_hot, and the five-tap search at most 6.4 mV at any tap
-and corner.
+4.4 mV). `make search-mismatch` ran the same 30 samples at the other three
+corners (row search_offset_corners of signoff/studies/mismatch.toml,
+2026-12-23, 22:19 to 22:48 UTC, on the netlists of d9367f3: the seven drawn
+blocks extracted, the trim DAC and comparator from their schematics). Every
+corner meets the row.
+
+| Corner | Mean (mV) | σ (mV) | \|mean\| + 3σ (mV) |
+|---|---|---|---|
+| ss_cold | −0.1 | 3.7 | 11.2 |
+| ss_hot | −0.35 | 3.9 | 11.9 |
+| ff_hot | −0.76 | 4.8 | 15.1 |
+
+The spread is highest at ff_hot, where the LSB is largest (12.9 nA, so about
+16 mV of output a code), because the quantisation's half LSB is part of it.
