@@ -32,13 +32,26 @@ cln outn 0 2p
 
 xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
+* The supply for the select levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
+set vsupply = "$&supply_v"
+* The select sources are altered in place: alterparam would need a reset,
+* which expands the whole netlist again.
 set wr_singlescale
 set wr_vecnames
 foreach code 0 1 2 3 4
-  alterparam code = $code
-  reset
+  foreach k 0 1 2 3 4
+    let level = $vsupply * ($k eq $code)
+    set level = "$&level"
+    alter vsel$k dc = $level
+  end
   ac dec 40 1 100k
   let gain = mag(v(outp) - v(outn))
   wrdata hp{$code}.dat gain

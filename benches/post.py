@@ -67,9 +67,10 @@ def tone():
 
 # SEARCH AND DC MODE TIMES
 TIME_CAL = 20e-6
+TIME_CAL_TAP4 = 6e-6
 TAP_WINDOWS = [(560e-6, 568e-6), (590e-6, 598e-6), (620e-6, 628e-6), (650e-6, 658e-6), (680e-6, 688e-6)]
 DC_WINDOW = (530e-6, 538e-6)
-DC_WINDOW_TAP4 = (140e-6, 148e-6)
+DC_WINDOW_TAP4 = (124e-6, 132e-6)
 STEP_BEFORE = (692e-6, 699e-6)
 STEP_AFTER = (722e-6, 729e-6)
 TIME_DC_LEFT = 760e-6
@@ -82,11 +83,11 @@ def window_mean(time, values, window):
     return float(np.mean(values[inside]))
 
 
-def busy_fall(time, busy, window):
+def busy_fall(time, busy, window, time_cal=TIME_CAL):
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise measure.MeasureError("SIGNOFF_VDD is not set")
-    after = time > TIME_CAL
+    after = time > time_cal
     keep = np.concatenate(([True], np.diff(time[after]) > 0))
     fall = measure.crossing(time[after][keep], busy[after][keep], vdd / 2, rising=False)
     if fall > window[0]:
@@ -117,7 +118,7 @@ def search():
 def search_tap4():
     record = data("search_tap4.dat")
     time = scale(record)
-    _, vdd = busy_fall(time, record["busy"], DC_WINDOW_TAP4)
+    _, vdd = busy_fall(time, record["busy"], DC_WINDOW_TAP4, TIME_CAL_TAP4)
     show("valid4", int(window_mean(time, record["valid4"], DC_WINDOW_TAP4) > vdd / 2))
     show("vos_tap4_mv", window_mean(time, record["vd"], DC_WINDOW_TAP4) * 1e3)
 

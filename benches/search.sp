@@ -45,6 +45,13 @@ cln outn 0 2p
 
 xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
+* The supply for the bridges' levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,9 +60,7 @@ set wr_vecnames
 * SERVO-MODE FINAL VALUE
 * Code 4 in slow mode with the trim at zero, for the settling after DC mode
 * is left.
-op
-let vsup = v(vdd)
-set vsupply = "$&vsup"
+set vsupply = "$&supply_v"
 altermod out_sel0 out_high = 0
 altermod out_sel1 out_high = 0
 altermod out_sel2 out_high = 0
@@ -90,6 +95,9 @@ altermod out_step2 out_high = 0
 altermod out_step3 out_high = 0
 save outp outn busy valid0 valid1 valid2 valid3 valid4
 stop when time > 3u
+* The transient runs at ngspice's default tolerance, half the time points of
+* 1e-4 for the same figures (design note "CI past its time and CPU aims").
+option reltol=1e-3
 tran 0.5u 1.76m 0 1u
 altermod out_sel0 out_low = 0
 altermod out_fast out_high = $vsupply

@@ -15,9 +15,12 @@ rsp srcp inp 100
 rsn srcn inn 100
 
 * SEQUENCER PINS
-* Count 32, reset released at 10 us, cal from 20 to 40 us, dc high, gain code 4.
-vrst rst_n 0 pwl(0 0 10u 0 10.005u {vdd})
-vcal cal 0 pwl(0 0 20u 0 20.005u {vdd} 40u {vdd} 40.005u 0)
+* Count 32, reset released at 4 us (after the first clock edge has loaded the
+* reset state), cal from 6 to 26 us, dc high, gain code 4. The search starts as
+* early as the logic allows: before the hold, the servo's state does not reach
+* the DC-mode output.
+vrst rst_n 0 pwl(0 0 4u 0 4.005u {vdd})
+vcal cal 0 pwl(0 0 6u 0 6.005u {vdd} 26u {vdd} 26.005u 0)
 vdc dc 0 {vdd}
 vg0 g0 0 0
 vg1 g1 0 0
@@ -40,6 +43,13 @@ cln outn 0 2p
 
 xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
+* The supply for the bridges' levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -47,9 +57,7 @@ set wr_vecnames
 
 * As in the tone bench, the bridges hold code 0 in slow mode until the first
 * clock edge has loaded the reset state.
-op
-let vsup = v(vdd)
-set vsupply = "$&vsup"
+set vsupply = "$&supply_v"
 altermod out_sel0 out_low = $vsupply
 altermod out_fast out_high = 0
 altermod out_step1 out_high = 0
@@ -57,7 +65,10 @@ altermod out_step2 out_high = 0
 altermod out_step3 out_high = 0
 save outp outn busy valid4
 stop when time > 3u
-tran 0.5u 150u 0 1u
+* The transient runs at ngspice's default tolerance, half the time points of
+* 1e-4 for the same figures (design note "CI past its time and CPU aims").
+option reltol=1e-3
+tran 0.5u 134u 0 1u
 altermod out_sel0 out_low = 0
 altermod out_fast out_high = $vsupply
 altermod out_step1 out_high = $vsupply

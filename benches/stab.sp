@@ -87,17 +87,31 @@ cw_vcm vcm 0 29f
 cw_vsn vsn 0 12f
 cw_vsp vsp 0 12f
 
+* The supply for the select and mode levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set vsupply = "$&supply_v"
+* Every level is altered in place. alterparam would need a reset, and each
+* reset expands the whole netlist again (28 of them a run). The parameters
+* above set the starting state: code 4, slow mode, every probe at zero.
 
 * MAIN DIFFERENTIAL LOOP, EACH CODE
 foreach code 0 1 2 3 4
-  alterparam code = $code
-  alterparam mdv = 1
-  alterparam mdi = 0
-  reset
+  foreach k 0 1 2 3 4
+    let level = $vsupply * ($k eq $code)
+    set level = "$&level"
+    alter vsel$k dc = $level
+  end
+  alter vprobe_mp acmag = 0.5
+  alter vprobe_mn acmag = -0.5
   ac dec 20 10 2G
   let vy_re = real(v(ota_inp) - v(ota_inn))
   let vy_im = imag(v(ota_inp) - v(ota_inn))
@@ -105,23 +119,27 @@ foreach code 0 1 2 3 4
   let i_im = imag(i(vprobe_mn) - i(vprobe_mp))
   wrdata stab_main{$code}.v.dat vy_re vy_im i_re i_im
   destroy all
-  alterparam mdv = 0
-  alterparam mdi = 1
-  reset
+  alter vprobe_mp acmag = 0
+  alter vprobe_mn acmag = 0
+  alter iprobe_mp acmag = 0.5
+  alter iprobe_mn acmag = -0.5
   ac dec 20 10 2G
   let vy_re = real(v(ota_inp) - v(ota_inn))
   let vy_im = imag(v(ota_inp) - v(ota_inn))
   wrdata stab_main{$code}.i.dat vy_re vy_im
   destroy all
+  alter iprobe_mp acmag = 0
+  alter iprobe_mn acmag = 0
 end
-alterparam mdi = 0
 
 * MAIN COMMON-MODE LOOP, CODES 0 AND 4
 foreach code 0 4
-  alterparam code = $code
-  alterparam mcv = 1
-  alterparam mci = 0
-  reset
+  foreach k 0 1 2 3 4
+    let level = $vsupply * ($k eq $code)
+    set level = "$&level"
+    alter vsel$k dc = $level
+  end
+  alter vprobe_mc acmag = 1
   ac dec 20 10 2G
   let vy_re = real(v(ota_cmi))
   let vy_im = imag(v(ota_cmi))
@@ -129,24 +147,24 @@ foreach code 0 4
   let i_im = imag(-i(vprobe_mc))
   wrdata stab_maincm{$code}.v.dat vy_re vy_im i_re i_im
   destroy all
-  alterparam mcv = 0
-  alterparam mci = 1
-  reset
+  alter vprobe_mc acmag = 0
+  alter iprobe_mc acmag = 1
   ac dec 20 10 2G
   let vy_re = real(v(ota_cmi))
   let vy_im = imag(v(ota_cmi))
   wrdata stab_maincm{$code}.i.dat vy_re vy_im
   destroy all
+  alter iprobe_mc acmag = 0
 end
-alterparam mci = 0
-alterparam code = 4
+* The last code of the loop above is 4, as every loop below needs.
 
 * INTEGRATOR DIFFERENTIAL LOOP, SLOW AND FAST MODE
 foreach mode 0 1
-  alterparam mode = $mode
-  alterparam idv = 1
-  alterparam idi = 0
-  reset
+  let level = $vsupply * ($mode eq 1)
+  set level = "$&level"
+  alter vfast dc = $level
+  alter vprobe_ip acmag = 0.5
+  alter vprobe_in acmag = -0.5
   ac dec 20 0.1 2G
   let vy_re = real(v(int_gp) - v(int_gn))
   let vy_im = imag(v(int_gp) - v(int_gn))
@@ -154,21 +172,22 @@ foreach mode 0 1
   let i_im = imag(i(vprobe_in) - i(vprobe_ip))
   wrdata stab_int{$mode}.v.dat vy_re vy_im i_re i_im
   destroy all
-  alterparam idv = 0
-  alterparam idi = 1
-  reset
+  alter vprobe_ip acmag = 0
+  alter vprobe_in acmag = 0
+  alter iprobe_ip acmag = 0.5
+  alter iprobe_in acmag = -0.5
   ac dec 20 0.1 2G
   let vy_re = real(v(int_gp) - v(int_gn))
   let vy_im = imag(v(int_gp) - v(int_gn))
   wrdata stab_int{$mode}.i.dat vy_re vy_im
   destroy all
+  alter iprobe_ip acmag = 0
+  alter iprobe_in acmag = 0
 end
-alterparam idi = 0
-alterparam mode = 0
+alter vfast dc = 0
 
 * INTEGRATOR COMMON-MODE LOOP
-alterparam icv = 1
-reset
+alter vprobe_ic acmag = 1
 ac dec 20 10 2G
 let vy_re = real(v(int_cmi))
 let vy_im = imag(v(int_cmi))
@@ -176,22 +195,29 @@ let i_re = real(-i(vprobe_ic))
 let i_im = imag(-i(vprobe_ic))
 wrdata stab_intcm.v.dat vy_re vy_im i_re i_im
 destroy all
-alterparam icv = 0
-alterparam ici = 1
-reset
+alter vprobe_ic acmag = 0
+alter iprobe_ic acmag = 1
 ac dec 20 10 2G
 let vy_re = real(v(int_cmi))
 let vy_im = imag(v(int_cmi))
 wrdata stab_intcm.i.dat vy_re vy_im
 destroy all
-alterparam ici = 0
+alter iprobe_ic acmag = 0
 
 * REPLICA BIAS LOOP, EVERY MODE
 foreach mode 0 1 2 3 4
-  alterparam mode = $mode
-  alterparam rbv = 1
-  alterparam rbi = 0
-  reset
+  foreach k 1 2 3 4
+    let level = $vsupply * ($k eq $mode)
+    set level = "$&level"
+    if $k eq 1
+      alter vfast dc = $level
+    else
+      let step = $k - 1
+      set step = "$&step"
+      alter vstep$step dc = $level
+    end
+  end
+  alter vprobe_rb acmag = 1
   ac dec 20 1m 1G
   let vy_re = real(v(vbn))
   let vy_im = imag(v(vbn))
@@ -199,14 +225,14 @@ foreach mode 0 1 2 3 4
   let i_im = imag(-i(vprobe_rb))
   wrdata stab_rep{$mode}.v.dat vy_re vy_im i_re i_im
   destroy all
-  alterparam rbv = 0
-  alterparam rbi = 1
-  reset
+  alter vprobe_rb acmag = 0
+  alter iprobe_rb acmag = 1
   ac dec 20 1m 1G
   let vy_re = real(v(vbn))
   let vy_im = imag(v(vbn))
   wrdata stab_rep{$mode}.i.dat vy_re vy_im
   destroy all
+  alter iprobe_rb acmag = 0
 end
 .endc
 .end

@@ -43,6 +43,13 @@ cln outn 0 2p
 
 xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
+* The supply for the bridges' levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,9 +60,7 @@ foreach code 0 4
 
 * FINAL VALUE
 * The bridges are pinned to the code in slow mode for the operating point.
-  op
-  let vsup = v(vdd)
-  set vsupply = "$&vsup"
+  set vsupply = "$&supply_v"
   altermod out_sel0 out_high = 0
   altermod out_sel1 out_high = 0
   altermod out_sel2 out_high = 0
@@ -85,6 +90,10 @@ foreach code 0 4
 
 * POWER-UP
   save outp outn
+  * The transient runs at ngspice's default tolerance, half the time points of
+  * 1e-4 for the same figures (design note "CI past its time and CPU aims").
+  * The reset at the top of the loop restores 1e-4 for the next operating point.
+  option reltol=1e-3
   tran 0.5u 1.2m 0 1u
   let vd = v(outp) - v(outn)
   let vc = (v(outp) + v(outn)) / 2

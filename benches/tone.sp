@@ -4,6 +4,13 @@ settling of the output averaged over each tone period after a gain change from 1
 
 .param polarity=1 tone=1 phase=0
 
+* The supply for the bridges' levels, read without an operating point.
+.csparam supply_v = {vdd}
+
+* KLU solves the same matrices as Sparse in less time, and a reset keeps it;
+* ngspice has no .noise with KLU, so the noise bench keeps Sparse.
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -12,9 +19,7 @@ set wr_vecnames
 * FINAL VALUE
 * The bridges are pinned to code 4 in slow mode for the operating point, so the
 * final value does not depend on the logic's state.
-op
-let vsup = v(vdd)
-set vsupply = "$&vsup"
+set vsupply = "$&supply_v"
 altermod out_sel0 out_high = 0
 altermod out_sel1 out_high = 0
 altermod out_sel2 out_high = 0
@@ -52,6 +57,9 @@ save outp outn
 stop when time > 3u
 * The record runs long enough for an exit that leaves a step at the slow
 * corner to settle too, so such a design prints a figure.
+* The transient runs at ngspice's default tolerance, half the time points of
+* 1e-4 for the same figures (design note "CI past its time and CPU aims").
+option reltol=1e-3
 tran 0.5u 3.2m 0 1u
 altermod out_sel0 out_low = 0
 altermod out_fast out_high = $vsupply

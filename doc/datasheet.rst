@@ -347,8 +347,8 @@ The tables below are generated from the run named above by
 over the cases that the row runs at that corner (codes, signs, tone phases,
 loops or modes), or the range where the row has two bounds. Rows of
 mismatch samples give the larger magnitude of mean − 3σ and mean + 3σ. Row
-d) and the project's gain_mismatch row run their 30 fixed-seed mismatch
-samples at tt, and the project's offset_corners row runs the same samples at
+d) and the project's gain_mismatch_code0 to gain_mismatch_code4 rows run
+their 30 fixed-seed mismatch samples at tt, and the project's offset_corners row runs the same samples at
 the other three corners. The supply current is specified
 at typical only, and the fn bench measures it at every corner over its last
 millisecond. The noise is an estimate from ``.noise`` at the slow-mode
@@ -577,8 +577,9 @@ interleaved segments.
 Gain error over mismatch
 ------------------------
 
-The project's gain_mismatch row runs 30 fixed-seed samples of the gain deck at
-tt. The table gives mean − 3σ and mean + 3σ of the signed gain error at
+The project's rows gain_mismatch_code0 to gain_mismatch_code4 run 30
+fixed-seed samples of the gain_mismatch bench at tt; each sample steps all
+five codes in one run, on one mismatch draw. The table gives mean − 3σ and mean + 3σ of the signed gain error at
 10 kHz in dB. The extraction column is the ``.ci/run`` named above. The
 schematic column is a ``signoff sim`` of the same bench at 16:07 UTC on the
 same day, with the gain network, OTA and bias from their schematics and the

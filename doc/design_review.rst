@@ -274,8 +274,8 @@ and bias from their schematics (16:07 UTC).
        error at 10 kHz spread to −0.24 and +0.25 dB at code 4 over 30
        samples.
      - margin of a over mismatch
-     - The project's row gain_mismatch holds \|mean\| + 3σ of 30 fixed-seed
-       samples at each code to row a)'s 0.5 dB. The gain network is drawn
+     - The project's rows gain_mismatch_code0 to gain_mismatch_code4 hold
+       \|mean\| + 3σ of 30 fixed-seed samples at each code to row a)'s 0.5 dB. The gain network is drawn
        from one unit, its P and N strings and both Rf arrays interleaved in
        one array with dummy units at both ends, so each ratio shares a
        centroid as far as the one-column groups allow.

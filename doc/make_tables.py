@@ -16,13 +16,14 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
 CHANNEL = "transistors, seven blocks extracted, trim DAC and comparator from schematics"
 
-# row, label, limit, source, format, kind (worst picks max, min, the largest magnitude, or range)
+# row (or a tuple of rows shown as one), label, limit, source, format, kind (worst picks max, min, the
+# largest magnitude, or range)
 ROWS = [
     ("gain_error", "a) Gain error at 10 kHz, five codes (dB)", "≤ 0.5", CHANNEL, "{:.3f}", "max"),
     ("bandwidth", "b) Upper −3 dB bandwidth at 36 dB (kHz)", "≥ 250", CHANNEL, "{:.0f}", "min"),
     ("hp_corner", "c) Slow-mode high-pass corner, five codes (Hz)", "30 to 600", CHANNEL, "{:.0f}", "range"),
-    ("gain_mismatch", "a) over mismatch, \\|mean\\| + 3σ of 30 samples, five codes (dB)", "≤ 0.5", CHANNEL,
-     "{:.3f}", "abs"),
+    (tuple(f"gain_mismatch_code{code}" for code in range(5)),
+     "a) over mismatch, \\|mean\\| + 3σ of 30 samples, five codes (dB)", "≤ 0.5", CHANNEL, "{:.3f}", "abs"),
     ("offset", "d) Output offset, \\|mean\\| + 3σ of 30 samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "abs"),
     ("offset_corners", "d) at the other corners, same samples (mV)", "≤ 20", CHANNEL, "{:.1f}", "abs"),
     ("settling", "e) Settling after a 12 to 36 dB change, either sign (µs)", "≤ 500", CHANNEL, "{:.0f}",
@@ -111,11 +112,14 @@ def table(header, rows):
 
 def rows_table(values):
     body = []
-    for name, label, limit, source, fmt, kind in ROWS:
-        if name not in values:
-            fail(f"row {name} is not in values.csv")
-        body.append([label, limit] + [cell(values[name].get(corner, []), fmt, kind) for corner in CORNERS]
-                    + [source])
+    for names, label, limit, source, fmt, kind in ROWS:
+        names = names if isinstance(names, tuple) else (names,)
+        for name in names:
+            if name not in values:
+                fail(f"row {name} is not in values.csv")
+        cells = [cell([value for name in names for value in values[name].get(corner, [])], fmt, kind)
+                 for corner in CORNERS]
+        body.append([label, limit] + cells + [source])
     return table(["Row", "Limit"] + CORNERS + ["Source"], body)
 
 

@@ -133,7 +133,7 @@ doc/datasheet.rst gives every corner.
 | Row | Limit | tt |
 |---|---|---|
 | a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.046 dB |
-| a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch) | ≤ 0.5 dB | 0.249 dB |
+| a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch_code0 to 4) | ≤ 0.5 dB | 0.249 dB |
 | b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 566 kHz |
 | c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.7 to 137.2 Hz |
 | d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 10.4 mV |
@@ -222,7 +222,8 @@ The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
 corners of the specification on the whole extracted channel, holds each
 figure to the locked limits and to the project's own rows (tone_settling,
-offset_corners, stability_replica, gain_mismatch, model_corner and the rows of
+offset_corners, stability_replica, gain_mismatch_code0 to gain_mismatch_code4,
+model_corner and the rows of
 the offset search and DC mode), and plants the faults of tests/faults/ in
 copies. The skipped exit steps are planted
 twice: the logic bench catches them in every run, and the tone rows catch
