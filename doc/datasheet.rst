@@ -280,8 +280,10 @@ latch and an SR latch.
 
 The DAC adds 105 fF at fp and 189 fF at fn at full scale and 40 and 20 fF with
 every line low (trimdac_noise at tt), against a budget of about 100 fF. Its
-DNL over five mismatch seeds at tt reached 1.32 and 0.81 LSB in two of them,
-against half an LSB. Both stand in signoff/pending. The comparator adds about
+DNL over five mismatch seeds at tt (trimdac_codes through sizing/runblock.py,
+2026-12-24, 00:55 UTC, schematic) is 0.20 to 0.56 LSB, over half an LSB in
+two of them (0.548 and 0.559 LSB), and in one seed a half-unit level steps
+back by 0.07 LSB. Both stand in signoff/pending. The comparator adds about
 86 fF differentially at its inputs. Its offset decks clock it at 1 µs instead
 of 4 µs.
 

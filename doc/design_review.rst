@@ -370,9 +370,13 @@ unless a row names another run.
      - The mismatch row searches tap 4 alone, with a build of the logic that
        starts there, and runs its 30 samples at tt. The other three corners
        are ``make search-mismatch`` (11.2, 11.9 and 15.1 mV at ss_cold,
-       ss_hot and ff_hot, doc/mismatch.md).
-     - The clean-clone run times in the README. CI still takes longer than
-       30 minutes and 150 CPU-minutes, and both stand in signoff/pending.
+       ss_hot and ff_hot, doc/mismatch.md). The benches solve with KLU
+       (except dcmode and noise), run their settling and search transients
+       at ngspice's default tolerance, read the supply without an operating
+       point and step codes without resets (design note "CI past its time and
+       CPU aims").
+     - The clean-clone run times in the README: within 30 minutes on 8 cores
+       and 150 CPU-minutes since f52971d.
    * - DR-27
      - Turning the injector off and on again without re-acquiring steps the
        output by about Gm·Rf times the integrator's offset and takes about

@@ -59,6 +59,8 @@ ROWS = [
     ("dc_exit_settling", "DC mode left with the tone on, settling (µs)", "≤ 500", CHANNEL, "{:.0f}", "max"),
     ("search_drift", "DC-mode output drift, trim of a 27 C search held (mV/K)", "±0.5", CHANNEL, "{:.3f}",
      "range"),
+    ("dc_search_residual", "DC-mode output after the operating-point search at 27 C (mV)", "±20", CHANNEL,
+     "{:.1f}", "range"),
     ("noise_trim", "f) with the trim at full scale (µVrms)", "≤ 30", CHANNEL + ", .noise", "{:.1f}", "max"),
 ]
 

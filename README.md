@@ -12,9 +12,11 @@ back to the slow corner about three times at a time, so a signal present at
 the change leaves no step behind.
 
 Every block is hand-written SPICE on the SKY130 devices, sized by Python scripts
-from gm/ID tables that the project sweeps itself. Every block is drawn by a
-gdstk script around Magic's device cells, and every channel bench simulates the
-whole channel extracted from those layouts.
+from gm/ID tables that the project sweeps itself. The seven blocks of the servo
+channel are drawn by gdstk scripts around Magic's device cells, and every
+channel bench simulates them extracted from those layouts. The trim DAC and
+comparator of the offset search are not drawn yet, and the benches simulate
+them from their schematics.
 The sequencer is synthesisable SystemVerilog and runs inside the transistor
 benches through ngspice's d_cosim.
 
@@ -220,7 +222,8 @@ matplotlib pytest gdstk`). `make test` is the test command that `.ci/run` calls.
 
 The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
-corners of the specification on the whole extracted channel, holds each
+corners of the specification on the channel, its seven drawn blocks extracted
+and the trim DAC and comparator from their schematics, holds each
 figure to the locked limits and to the project's own rows (tone_settling,
 offset_corners, stability_replica, gain_mismatch_code0 to gain_mismatch_code4,
 model_corner and the rows of
