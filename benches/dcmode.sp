@@ -48,8 +48,9 @@ cln outn 0 2p
 
 xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en clk comp pbs_channel
 
-* Sparse, not KLU: under KLU every operating point of this bench failed gmin
-* stepping and settled by source stepping with the output at a rail.
+* Sparse, not KLU. This bench's operating points fail gmin stepping under
+* either solver and settle by source stepping; under KLU they settled with the
+* output at a rail.
 
 .control
 set num_threads=1

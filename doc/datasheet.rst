@@ -12,7 +12,7 @@ static input changes pass.
 
 Every transistor figure here comes from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of d9367f3 on 2026-12-23 between 21:33 and 22:11 UTC, unless a section
+clone of 95699eb on 2026-12-24 between 01:03 and 01:26 UTC, unless a section
 names another run. In that run the seven drawn blocks (pbs_bias, pbs_gainnet,
 pbs_ota, pbs_replica, pbs_pseudores, pbs_integrator and pbs_injector) were
 simulated from their layouts with the capacitance that Magic finds, the nets

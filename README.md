@@ -124,8 +124,8 @@ as a ratiometric sensor's offset does too.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of d9367f3 on
-2026-12-23 between 21:33 and 22:11 UTC. The seven drawn blocks were simulated
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 95699eb on
+2026-12-24 between 01:03 and 01:26 UTC. The seven drawn blocks were simulated
 from their layouts with the capacitance that Magic finds, and the trim DAC and
 comparator from their schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of
 input DC, and every row of the specification runs in servo mode with the trim
@@ -134,7 +134,7 @@ doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt |
 |---|---|---|
-| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.046 dB |
+| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.043 dB |
 | a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch_code0 to 4) | ≤ 0.5 dB | 0.249 dB |
 | b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 566 kHz |
 | c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.7 to 137.2 Hz |
@@ -144,7 +144,7 @@ doc/datasheet.rst gives every corner.
 | f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
 | g) Supply current, comparator disabled | ≤ 1.1 mA | 418 µA |
 | Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.002 dB |
-| Output DC from power-up with the tone on | ±20 mV | 0.02 mV |
+| Output DC from power-up with the tone on | ±20 mV | 0.005 mV |
 | Phase margin, main loop, worst code | ≥ 50° | 81° |
 | Phase margin, main common-mode loop | ≥ 45° | 73° |
 | Phase margin, integrator loop, worst mode | ≥ 45° | 83° |
@@ -162,6 +162,7 @@ doc/datasheet.rst gives every corner.
 | DC-mode gain error for a 5 mV step at 36 dB (dc_gain) | ±0.5 dB | −0.038 dB |
 | DC mode left with the tone on, settling (dc_exit_settling) | ≤ 500 µs | 87 µs |
 | DC-mode drift with a 27 C trim held, −40 to 105 C (search_drift) | ±0.5 mV/K | 0.058 mV/K |
+| DC-mode output after the operating-point search at 27 C (dc_search_residual) | ±20 mV | 5.7 mV |
 | f) with the trim at full scale (noise_trim) | ≤ 30 µVrms | 10.0 µVrms |
 
 The worst corners are in the datasheet. The replica loop's margin is lowest in
@@ -250,16 +251,16 @@ of SIGNOFF PASS is signed off. What is not built yet or not met stands in
 signoff/pending, which the test command prints. It now holds only the
 block-level budgets of the plan that are still missed.
 
-The clean-clone `.ci/run` of d9367f3 took 38 minutes on 8 cores and 238
-CPU-minutes (13998 s user and 264 s system, from `/usr/bin/time`). It ran
-pytest (121 passed), the eight configurations, the spec check and the seven
-faults planted in every run (all caught, in 541 s). Both figures are over the
-30 minutes and 150 CPU-minutes that CI aims at, and stand in signoff/pending.
-Spread over 2 cores the same CPU time would take about two hours, at CI's
-limit. That is an estimate, not a run on 2 cores. The trim DAC and comparator
-add about 4 s to every operating point of the channel, which the 270 sampled
-runs of the offset and gain rows each pay, and search_offset's 30 samples are
-transistor-level searches of about a minute each.
+The clean-clone `.ci/run` of 95699eb (2026-12-24, 01:03 to 01:26 UTC) took
+22 minutes 12 seconds on 8 cores and 116 CPU-minutes (6779 s user and 206 s
+system, from `/usr/bin/time`), within the 30 minutes and 150 CPU-minutes that
+CI aims at. It ran pytest (121 passed), the eight configurations, the spec
+check (43 rows in 809 s) and the seven faults planted in every run (all
+caught, in 432 s). Spread over 2 cores the same CPU time would take about an
+hour; that is an estimate, not a run on 2 cores. The run of d9367f3 had taken
+38 minutes and 238 CPU-minutes; the design note "CI past its time and CPU
+aims" (doc/failures/) gives what changed in the benches and what their
+figures did.
 
 ## Tree
 

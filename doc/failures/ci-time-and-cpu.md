@@ -100,9 +100,10 @@ system, from `/usr/bin/time`). Per-bench sums, as above:
 
 The spec check took 930 s and the seven faults 454 s.
 
-That run passed with the DC-mode bench broken. Under KLU, every operating
-point of dcmode failed both kinds of gmin stepping and settled by source
-stepping with the output at a rail: trim code 255 and 1.56 to 1.95 V of
+That run passed with the DC-mode bench broken. dcmode's operating points
+fail both kinds of gmin stepping under either solver and settle by source
+stepping. Under Sparse that lands on the searched output; under KLU it
+landed with the output at a rail: trim code 255 and 1.56 to 1.95 V of
 output at 27 C at every corner. search_drift still passed, at -0.19 to -0.23
 mV/K, because a railed output hardly moves with temperature. Signoff's only
 sign was a note that an operating point of dcmode converged by a fallback.
@@ -116,3 +117,13 @@ sign was a note that an operating point of dcmode converged by a fallback.
 - The other benches under KLU were read for the same sign. No other run
   failed gmin stepping; the one noise run that did (ss_cold, trim at full
   scale) runs Sparse, and its figure is in line with the other corners.
+
+## The clean-clone run of 95699eb
+
+With dcmode back on Sparse and the new row, the clean-clone `.ci/run` of
+95699eb (2026-12-24, 01:03 to 01:26 UTC) passed in 22 min 12 s on 8 cores
+with 116 CPU-minutes (6779 s user and 206 s system). The spec check took
+809 s and the seven faults 432 s. Per-bench sums, as above: search_tap4 17.0,
+offset 12.7, gain_mismatch 12.3, dcmode 9.4, stab 8.4, tone 7.4, search 6.6
+and the other eight 18.3 CPU-minutes. dcmode gives trim codes 185, 207 and
+168 and 0.044 to 0.058 mV/K again, and dc_search_residual 0.35 to 5.9 mV.
