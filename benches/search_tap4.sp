@@ -65,8 +65,9 @@ altermod out_step2 out_high = 0
 altermod out_step3 out_high = 0
 save outp outn busy valid4
 stop when time > 3u
-* The transient runs at ngspice's default tolerance, half the time points of
-* 1e-4 for the same figures (design note "CI past its time and CPU aims").
+* The transient runs at ngspice's default tolerance: fewer time points than at
+* 1e-4 (half in the tap-4 search) for the same figures (design note "CI past
+* its time and CPU aims").
 option reltol=1e-3
 tran 0.5u 134u 0 1u
 altermod out_sel0 out_low = 0
