@@ -206,16 +206,12 @@ alter iprobe_ic acmag = 0
 
 * REPLICA BIAS LOOP, EVERY MODE
 foreach mode 0 1 2 3 4
-  foreach k 1 2 3 4
-    let level = $vsupply * ($k eq $mode)
+  let k = 1
+  foreach source vfast vstep1 vstep2 vstep3
+    let level = $vsupply * (k eq $mode)
     set level = "$&level"
-    if $k eq 1
-      alter vfast dc = $level
-    else
-      let step = $k - 1
-      set step = "$&step"
-      alter vstep$step dc = $level
-    end
+    alter $source dc = $level
+    let k = k + 1
   end
   alter vprobe_rb acmag = 1
   ac dec 20 1m 1G
