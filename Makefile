@@ -3,7 +3,7 @@ BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables cosim layout floorplan pytest signoff pending test sim model-records mismatch search-mismatch crossings curves datasheet-tables clean
+.PHONY: all tables cosim layout floorplan pytest signoff pending test sim model-records mismatch search-mismatch trimdac-mismatch crossings curves datasheet-tables clean
 
 all: tables cosim layout
 
@@ -25,7 +25,7 @@ $(BUILD)/gds/%.gds: layout/%.py layout/sky130_layout.py
 # The replica draws its pair with the pseudo-resistor's code.
 $(BUILD)/gds/pbs_replica.gds: layout/pbs_pseudores.py
 
-# Floorplan of the seven blocks, its picture and the wire loads between them
+# Floorplan of the eight drawn blocks, its picture and the wire loads between them
 floorplan: layout
 	$(PYTHON) layout/floorplan.py $(BUILD)/gds --write --png doc/channel.png
 
@@ -73,6 +73,11 @@ search-mismatch: all
 	for corner in ss_cold ss_hot ff_hot; do \
 	  signoff sim signoff/studies/mismatch.toml search_tap4 --corner $$corner --out $(BUILD)/study/search_mismatch_$$corner || exit 1; \
 	done
+
+# Worst DNL of the trim DAC over 30 mismatch samples at typical, on the
+# schematic, about 90 CPU-minutes.
+trimdac-mismatch: all
+	signoff sim signoff/studies/trimdac_mismatch.toml codes --corner tt --schematic --out $(BUILD)/study/trimdac_mismatch
 
 # Offset, main function and THD where the specification's ranges cross.
 crossings: all

@@ -172,6 +172,8 @@ def stab():
     show("pm_int_cm_deg", loop("stab_intcm"))
     for mode in range(5):
         show("pm_rep_deg", loop(f"stab_rep{mode}"))
+    for high in (0, 1):
+        show("pm_dac_deg", loop(f"stab_dac{high}"))
 
 
 BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, tone=tone, startup=startup, fn=fn, thd=thd, stab=stab,

@@ -3,10 +3,10 @@ loop gains of the main amplifier and the integrator by double injection (Tian)
 
 * Injection levels, one loop at a time: main differential (mdv, mdi), main
 * common mode (mcv, mci), integrator differential (idv, idi), integrator
-* common mode (icv, ici), replica bias (rbv, rbi). Modes: 0 slow, 1 fast,
-* 2 to 4 the exit steps.
+* common mode (icv, ici), replica bias (rbv, rbi), trim DAC reference (dav,
+* dai). Modes: 0 slow, 1 fast, 2 to 4 the exit steps.
 .param code=4 mode=0
-.param mdv=0 mdi=0 mcv=0 mci=0 idv=0 idi=0 icv=0 ici=0 rbv=0 rbi=0
+.param mdv=0 mdi=0 mcv=0 mci=0 idv=0 idi=0 icv=0 ici=0 rbv=0 rbi=0 dav=0 dai=0
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -43,10 +43,8 @@ xrep vdd 0 ib_rep fast step1 step2 step3 vbo vbn vbp pbs_replica
 xpr vdd 0 outp sump outn sumn vbn vbp pbs_pseudores
 xint vdd 0 sump sumn int_gp int_gn intp intn vcm ib_int int_cmo int_cmi pbs_integrator
 xinj vdd 0 intp intn fp fn ib_inj 0 pbs_injector
-xdac vdd 0 fp fn 0 0 0 0 0 0 0 0 0 0 pbs_trimdac
+xdac vdd 0 fp fn 0 0 0 0 0 0 0 0 0 dac_th dac_eo dac_eg pbs_trimdac
 xcomp vdd 0 outp outn 0 0 comp pbs_comp
-ce_dac_fp fp 0 9f
-ce_dac_fn fn 0 9f
 ce_comp_outp outp 0 9f
 ce_comp_outn outn 0 9f
 
@@ -64,11 +62,19 @@ vprobe_ic int_cmi int_cmo dc 0 ac {icv}
 iprobe_ic 0 int_cmi dc 0 ac {ici}
 vprobe_rb vbn vbo dc 0 ac {rbv}
 iprobe_rb 0 vbn dc 0 ac {rbi}
+vprobe_da dac_eg dac_eo dc 0 ac {dav}
+iprobe_da 0 dac_eg dc 0 ac {dai}
+
+* TRIM LINE FOR THE DAC LOOP
+* Every line low closes the DAC's gate-filter switches onto its masters, and
+* one line high opens them, so its loop runs in both states.
+vdac_th dac_th 0 0
 
 * WIRE LOADS
 * The same as pbs_channel's, from layout/floorplan.py.
-cw_fn fn 0 15f
-cw_fp fp 0 15f
+cw_dac_loop dac_eo 0 6f
+cw_fn fn 0 38f
+cw_fp fp 0 38f
 cw_ib_inj ib_inj 0 20f
 cw_ib_int ib_int 0 22f
 cw_ib_ota ib_ota 0 10f
@@ -230,5 +236,29 @@ foreach mode 0 1 2 3 4
   destroy all
   alter iprobe_rb acmag = 0
 end
+
+* TRIM DAC REFERENCE LOOP, EVERY LINE LOW AND TH HIGH
+foreach high 0 1
+  let level = $vsupply * $high
+  set level = "$&level"
+  alter vdac_th dc = $level
+  alter vprobe_da acmag = 1
+  ac dec 20 1m 1G
+  let vy_re = real(v(dac_eg))
+  let vy_im = imag(v(dac_eg))
+  let i_re = real(-i(vprobe_da))
+  let i_im = imag(-i(vprobe_da))
+  wrdata stab_dac{$high}.v.dat vy_re vy_im i_re i_im
+  destroy all
+  alter vprobe_da acmag = 0
+  alter iprobe_da acmag = 1
+  ac dec 20 1m 1G
+  let vy_re = real(v(dac_eg))
+  let vy_im = imag(v(dac_eg))
+  wrdata stab_dac{$high}.i.dat vy_re vy_im
+  destroy all
+  alter iprobe_da acmag = 0
+end
+alter vdac_th dc = 0
 .endc
 .end

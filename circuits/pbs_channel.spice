@@ -18,24 +18,25 @@ xinj vdd vss intp intn fp fn ib_inj hold pbs_injector
 
 * OFFSET SEARCH
 * The trim enters F beside the injector's current, so it leaves through Rf
-* like the servo's correction. The comparator looks at the outputs.
-xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th pbs_trimdac
+* like the servo's correction. The DAC's reference loop closes through
+* dac_loop here, which the stability bench opens. The comparator looks at the
+* outputs.
+xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th dac_loop dac_loop pbs_trimdac
 xcomp vdd vss outp outn clk comp_en comp pbs_comp
 
 * WIRE LOADS OF THE UNDRAWN BLOCKS
-* The trim DAC and the comparator are not drawn yet. Each is taken as placed
-* beside the block it serves, with 100 um of 0.3 um met3 (9 fF) a net.
-ce_dac_fp fp vss 9f
-ce_dac_fn fn vss 9f
+* The comparator is not drawn yet. It is taken as placed beside the outputs,
+* with 100 um of 0.3 um met3 (9 fF) a net.
 ce_comp_outp outp vss 9f
 ce_comp_outn outn vss 9f
 
 * WIRE LOADS
-* Written by layout/floorplan.py (make floorplan) from the pins of the seven
+* Written by layout/floorplan.py (make floorplan) from the pins of the eight
 * drawn blocks in its floorplan: the half-perimeter of each net's pins plus
 * 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
-cw_fn fn vss 15f $ 179 um
-cw_fp fp vss 15f $ 175 um
+cw_dac_loop dac_loop vss 6f $ 66 um
+cw_fn fn vss 38f $ 446 um
+cw_fp fp vss 38f $ 446 um
 cw_ib_inj ib_inj vss 20f $ 234 um
 cw_ib_int ib_int vss 22f $ 259 um
 cw_ib_ota ib_ota vss 10f $ 118 um

@@ -1,174 +1,259 @@
-.subckt pbs_trimdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th
+.subckt pbs_trimdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th eo eg
 
 * SIZES (um), from sizing/size_trimdac.py
-.param wr=0.35 lu=9.08 $ the gain network's 10 kohm unit
-.param lseg=400 $ long segment of the divider and the dump holder
-.param wu=0.42 au=0.0609 pu=0.71 $ array unit; neighbouring units share their diffusions
+.param wr=0.35 $ resistor width, the gain network's
+.param lq=400 $ reference divider section
+.param lm=336 $ master degeneration, vdd/8 at about 0.67 uA
+.param la=75 $ array degeneration, the master's over 4.5 for four segments and two quarter copies
 
 * REFERENCE DIVIDER
-* Four equal sections put vq at vdd/4. Only their ratio matters, so they are
-* long segments rather than units.
-xrd11 vdd rd11 vss sky130_fd_pr__res_high_po w={wr} l={lseg} $ about 1.5 Mohm a section, 0.3 uA at 1.8 V
-xrd12 rd11 rd12 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd13 rd12 rd13 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd14 rd13 vd3 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd21 vd3 rd21 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd22 rd21 rd22 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd23 rd22 rd23 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd24 rd23 vd2 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd31 vd2 rd31 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd32 rd31 rd32 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd33 rd32 rd33 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd34 rd33 vq vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd41 vq rd41 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd42 rd41 rd42 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd43 rd42 rd43 vss sky130_fd_pr__res_high_po w={wr} l={lseg}
-xrd44 rd43 vss vss sky130_fd_pr__res_high_po w={wr} l={lseg}
+* Eight equal sections put vq at vdd/8, so the reference current is a
+* resistor ratio times vdd.
+xrq1 vdd rq1 vss sky130_fd_pr__res_high_po w={wr} l={lq} $ about 3 Mohm in all, 0.6 uA at 1.8 V
+xrq2 rq1 rq2 vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq3 rq2 rq3 vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq4 rq3 rq4 vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq5 rq4 rq5 vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq6 rq5 rq6 vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq7 rq6 vq vss sky130_fd_pr__res_high_po w={wr} l={lq}
+xrq8 vq vss vss sky130_fd_pr__res_high_po w={wr} l={lq}
+
+* DIVIDER TAPS
+* The taps set the first divider level of each side about 0.25 V beyond the
+* outputs. A separate string keeps the bias branches' imbalance off vq.
+xrt1 vdd rt1 vss sky130_fd_pr__res_high_po w={wr} l=560 $ tapp at 0.65 vdd
+xrt2 rt1 tapp vss sky130_fd_pr__res_high_po w={wr} l=560
+xrt3 tapp rt2 vss sky130_fd_pr__res_high_po w={wr} l=552
+xrt4 rt2 tapn vss sky130_fd_pr__res_high_po w={wr} l=552 $ tapn at 0.305 vdd
+xrt5 tapn rt3 vss sky130_fd_pr__res_high_po w={wr} l=488
+xrt6 rt3 vss vss sky130_fd_pr__res_high_po w={wr} l=488
 
 * DUMP HOLDER
-* Bits that are off steer into dmp, the P bits in and the N bits out, so only
-* their mismatch flows here. The holder keeps dmp near vdd/2, where the
-* outputs sit, so a bit draws the same current whether it is on or dumped.
-xrha1 vdd dmp vss sky130_fd_pr__res_high_po w={wr} l={lseg} $ 370 kohm each side, 20 nA of imbalance moves dmp by 4 mV
-xrhb1 dmp vss vss sky130_fd_pr__res_high_po w={wr} l={lseg}
+* Units that are off go to dmp, the P units in and the N units out, so only
+* their mismatch flows here.
+xrha vdd dmp vss sky130_fd_pr__res_high_po w={wr} l=1200 $ 1.1 Mohm a side, 50 nA of imbalance moves dmp by 28 mV
+xrhb dmp vss vss sky130_fd_pr__res_high_po w={wr} l=1200
 
 * ERROR AMPLIFIER
-* Holds the N master's source at vq, so the reference current is vdd/4 across
-* 72 units.
-xta1 ta1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on tail of three in series, about 0.16 uA at tt, needs no start-up
+* Holds the N master's source at vq. Its output eo reaches the sink's gate eg
+* outside the block, where the stability bench opens the loop.
+xta1 ta1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ always-on tail of three in series, needs no start-up
 xta2 ta2 vss ta1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xta3 tl vss ta2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xea ea vq tl tl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair for a low gm, so a small capacitor sets the dominant pole
 xeb eo snm tl tl sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xla ea ea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror load
-xlb eo ea vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcc vss eo vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48 $ compensation, about 8 pF
+xla ea ea vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low-Vt mirror, so the pair keeps its drop with inputs at vdd/8
+xlb eo ea vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcc vss eo vss vss sky130_fd_pr__nfet_01v8 w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ compensation, about 8 pF, one finger
 
 * MASTERS
-* The P master is a diode pulled by the amplifier's sink, because its gate
-* sits below the amplifier's output range at ss_cold. Its copy feeds the N
-* master, whose source is the regulated node. A string of units in series is
-* one device here, as netgen merges it, so it adds one node to a simulation.
-vlp eo eg 0 $ loop probe, the sink's gate is the high-impedance side
+* The P master is a diode pulled by the amplifier's sink. Its copy feeds the N
+* master, whose source is the regulated node. Each master is one segment unit.
 xsk gpm eg rsk vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sink of the P master
-xrsk1 rsk vss vss sky130_fd_pr__res_high_po w={wr} l=108 $ 100 kohm degeneration, lowers the loop gain
-xrpm vdd spm vss sky130_fd_pr__res_high_po w={wr} l={72*lu} $ 72 units in series, vdd/4 across them at the reference current
-xpmb kpm gpm spm spm sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128 $ 128 array units, a quarter of the P array
-xpmt gpm gpm kpm spm sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xrpc vdd spc vss sky130_fd_pr__res_high_po w={wr} l={72*lu} $ 72 units in series, matched to the P master
-xpcb kpc gpm spc spc sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128 $ copy of the P master into the N master
-xpct gnm gpm kpc spc sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xnmt gnm gnm knm vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xnmb knm gnm snm vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128 $ 128 array units, a quarter of the N array
-xrnm snm vss vss sky130_fd_pr__res_high_po w={wr} l={72*lu} $ 72 units in series, the reference string
+xrsk rsk vss vss sky130_fd_pr__res_high_po w={wr} l=108 $ 100 kohm degeneration, lowers the loop gain
+xrpm vdd spm vss sky130_fd_pr__res_high_po w={wr} l={lm}
+xpmb kpm gpm spm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xpmt gpm gpm kpm vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xrpc vdd spc vss sky130_fd_pr__res_high_po w={wr} l={lm}
+xpcb kpc gpm spc vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ copy of the P master into the N master
+xpct gnm gpm kpc vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xnmt gnm gnm knm vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xnmb knm gnm snm vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnm snm vss vss sky130_fd_pr__res_high_po w={wr} l={lm} $ vdd/8 across it sets the segment current
 
 * GATE FILTERS
-* The array gates see the masters through a leakage-level pseudo-resistor and
-* a large capacitor, so the reference loop's noise does not reach fp and fn.
-* The switch across it closes while every line is low, which settles the
-* gates after power-up and before each search. Every diffusion on gp and gn
-* sits in a well tied to the driven side, to avoid leakage onto the held node.
+* The segment gates see the masters through a leakage-level pseudo-resistor
+* and 10 pF, so the reference loop's noise does not reach fp and fn. The
+* switch across it closes while every line is low, which settles the gates
+* after power-up and before each search.
 xfp gp gpm gpm gpm sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pseudo-resistor, above 1 Gohm at every corner
 xwp gp any gpm gpm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ settling switch, long so the reference loop does not see the 10 pF
-xcp vdd gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 10 pF to vdd
+xcp vdd gp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 10 pF to vdd, one finger
 xfn gn gnm gnm gnm sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xwn gn any gnm gnm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcn vss gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 10 pF to vss
+xcn vss gn vss vss sky130_fd_pr__nfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* P ARRAY
-* Every bit is made of half-LSB units on one degenerated source node, so the
-* bits divide the array current by their unit counts. A bit is one unit
-* device with m and mult, which ngspice multiplies and whose mismatch draw
-* the kit scales by mult. One wide device a bit would not do, because the
-* kit scales its corner threshold shift with the device's total width.
-xrpa vdd spa vss sky130_fd_pr__res_high_po w={wr} l={18*lu} $ 18 units in series, a quarter of the master's
-xpb0 kp0 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=2 mult=2 $ 4.9 nA a unit, weak inversion
-xpt0 cp0 gp kp0 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=2 mult=2 $ self-cascode top, 23 times the bottom's W/L
-xpb1 kp1 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=4 mult=4
-xpt1 cp1 gp kp1 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=4 mult=4
-xpb2 kp2 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=8 mult=8
-xpt2 cp2 gp kp2 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=8 mult=8
-xpb3 kp3 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=16 mult=16
-xpt3 cp3 gp kp3 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=16 mult=16
-xpb4 kp4 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=32 mult=32
-xpt4 cp4 gp kp4 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=32 mult=32
-xpb5 kp5 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=64 mult=64
-xpt5 cp5 gp kp5 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=64 mult=64
-xpb6 kp6 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xpt6 cp6 gp kp6 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xpb7 kp7 gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=256 mult=256
-xpt7 cp7 gp kp7 spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu} m=256 mult=256
-xpbh kph gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu}
-xpth cph gp kph spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu}
-xpbx kpx gp spa spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} $ dummy unit, rounds the array to 512 units
-xptx dmp gp kpx spa sky130_fd_pr__pfet_01v8_lvt w={wu} l=0.35 ad={au} as={au} pd={pu} ps={pu}
+* ARRAY DEGENERATION
+xrpa vdd spa vss sky130_fd_pr__res_high_po w={wr} l={la}
+xrna sna vss vss sky130_fd_pr__res_high_po w={wr} l={la}
 
-* N ARRAY
-xrna sna vss vss sky130_fd_pr__res_high_po w={wr} l={18*lu} $ 18 units in series
-xnb0 kn0 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=2 mult=2
-xnt0 cn0 gn kn0 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=2 mult=2 $ self-cascode top, 16 times the bottom's W/L
-xnb1 kn1 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=4 mult=4
-xnt1 cn1 gn kn1 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=4 mult=4
-xnb2 kn2 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=8 mult=8
-xnt2 cn2 gn kn2 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=8 mult=8
-xnb3 kn3 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=16 mult=16
-xnt3 cn3 gn kn3 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=16 mult=16
-xnb4 kn4 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=32 mult=32
-xnt4 cn4 gn kn4 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=32 mult=32
-xnb5 kn5 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=64 mult=64
-xnt5 cn5 gn kn5 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=64 mult=64
-xnb6 kn6 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xnt6 cn6 gn kn6 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=128 mult=128
-xnb7 kn7 gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu} m=256 mult=256
-xnt7 cn7 gn kn7 vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu} m=256 mult=256
-xnbh knh gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu}
-xnth cnh gn knh vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu}
-xnbx knx gn sna vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=8 ad={au} as={au} pd={pu} ps={pu}
-xntx dmp gn knx vss sky130_fd_pr__nfet_01v8_lvt w={wu} l=0.5 ad={au} as={au} pd={pu} ps={pu}
+* DIVIDER BIAS
+* A first-level unit as a diode with its source on the tap gives each side's
+* divider gate. Quarter-size copies of the segment feed it, and the tap takes
+* their mismatch.
+xbpb kbp gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of a P segment
+xbpt tapp gp kbp vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrpp vgp vgp tapp vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ P first-level unit, at four times its density
+xbqt vgp gn kbq vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbqb kbq gn sna vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of an N segment
+xbnb kbn gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbnt vgn gp kbn vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xrpn vgn vgn tapn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ N first-level unit
+xbmt tapn gn kbm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbmb kbm gn sna vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* STEERING
-xpo0 cp0 t0b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ on switch, widened with the bit to keep its drop near 10 mV at ss_cold
-xpd0 cp0 t0b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dump switch, same drop, so a dumped bit keeps its share
-xno0 cn0 t0 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd0 cn0 t0 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo1 cp1 t1b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd1 cp1 t1b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xno1 cn1 t1 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd1 cn1 t1 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo2 cp2 t2b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd2 cp2 t2b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xno2 cn2 t2 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd2 cn2 t2 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo3 cp3 t3b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd3 cp3 t3b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xno3 cn3 t3 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd3 cn3 t3 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo4 cp4 t4b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpd4 cp4 t4b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xno4 cn4 t4 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnd4 cn4 t4 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpo5 cp5 t5b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpd5 cp5 t5b dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xno5 cn5 t5 nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnd5 cn5 t5 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpo6 cp6 t6b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpd6 cp6 t6b dmp vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xno6 cn6 t6 nbus vss sky130_fd_pr__nfet_01v8_lvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnd6 cn6 t6 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=1.68 l=0.35 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xpo7 cp7 t7b pbus vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xpd7 cp7 t7b dmp vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xno7 cn7 t7 nbus vss sky130_fd_pr__nfet_01v8_lvt w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xnd7 cn7 t7 dmp vdd sky130_fd_pr__pfet_01v8_lvt w=3.36 l=0.35 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xpoh cph thb pbus vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpdh cph thb dmp vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnoh cnh th nbus vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xndh cnh th dmp vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P SEGMENTS
+* Four equal self-cascoded sources of 64 LSB. The top is 27 times the bottom's
+* W/L at the shortest length, so a segment moves by under 0.3 % between the
+* outputs and the divider without a wide drain on fp and fn.
+xspb0 kp0 gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 0.67 uA at tt, moderate inversion
+xspt0 cp0 gp kp0 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ weak-inversion top
+xspb1 kp1 gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xspt1 cp1 gp kp1 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xspb2 kp2 gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xspt2 cp2 gp kp2 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xspb3 kp3 gp spa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xspt3 cp3 gp kp3 vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=0.35 ad=8.12 as=8.12 pd=56.58 ps=56.58
+
+* P STEERING
+* Segment j goes to pbus below the code k of t7 and t6, to the divider at k
+* and to dmp above it. The divider is fed by the next segment, so the DAC is
+* monotonic whatever the segments' mismatch.
+xsp00t pbus t7b cp0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 mV at 625 nA and ss_cold
+xsp00c p0a t7 cp0 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp01t pbus t6b p0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp01c lp1 t6 p0a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp10t pbus t7b cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp10c p1a t7 cp1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp11t dmp t6 p1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp11c lp1 t6b p1a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp20t dmp t7 cp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp20c p2a t7b cp2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp21t pbus t6b p2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp21c lp1 t6 p2a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp30t dmp t7 cp3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp30c p3a t7b cp3 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp31t dmp t6 p3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsp31c lp1 t6b p3a vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* P DIVIDER, FIRST LEVEL
+* Sixteen equal units of 4 LSB share the segment's current: eight for t5,
+* four for t4, two for t3, one for t2 and one that feeds the second level.
+* Every unit is saturated, so its drain does not set its share.
+xup00 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ 280 um2, 0.8 % a unit over mismatch
+xup01 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup02 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup03 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup04 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup05 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup06 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup07 dp5 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup08 dp4 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup09 dp4 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup10 dp4 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup11 dp4 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup12 dp3 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup13 dp3 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup14 dp2 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14 l=20 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xup15 lp2 vgp lp1 vdd sky130_fd_pr__pfet_01v8_lvt w=14.25 l=20 ad=4.1325 as=4.1325 pd=29.08 ps=29.08 $ 1.8 % wider, for the 0.1 V less across it at the second level's node
+
+* P DIVIDER, SECOND LEVEL
+* Eight units of 0.5 LSB share the feed: four for t1, two for t0, one for th
+* and one always dumped. Their density is a twentieth of the first level's,
+* so lp2 sits 0.12 to 0.15 V under lp1 and every first-level unit stays
+* saturated.
+xuq0 dp1 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq1 dp1 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq2 dp1 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq3 dp1 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq4 dp0 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq5 dp0 vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq6 dph vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xuq7 dmp vgp lp2 vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=3 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* P UNIT SWITCHES
+xop5 pbus t5b dp5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp5 dmp t5 dp5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop4 pbus t4b dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp4 dmp t4 dp4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop3 pbus t3b dp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp3 dmp t3 dp3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop2 pbus t2b dp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp2 dmp t2 dp2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop1 pbus t1b dp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp1 dmp t1 dp1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop0 pbus t0b dp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdp0 dmp t0 dp0 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoph pbus thb dph vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdph dmp th dph vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* N SEGMENTS
+xsnb0 kn0 gn sna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long and narrow, so the top can be small
+xsnt0 cn0 gn kn0 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ top at 96 times the bottom's W/L
+xsnb1 kn1 gn sna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnt1 cn1 gn kn1 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsnb2 kn2 gn sna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnt2 cn2 gn kn2 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xsnb3 kn3 gn sna vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnt3 cn3 gn kn3 vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* N STEERING
+xsn00t nbus t7 cn0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn00c n0a t7b cn0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn01t nbus t6 n0a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn01c ln1 t6b n0a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn10t nbus t7 cn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn10c n1a t7b cn1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn11t dmp t6b n1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn11c ln1 t6 n1a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn20t dmp t7b cn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn20c n2a t7 cn2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn21t nbus t6 n2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn21c ln1 t6b n2a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn30t dmp t7b cn3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn30c n3a t7 cn3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn31t dmp t6b n3a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn31c ln1 t6 n3a vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* N DIVIDER, FIRST LEVEL
+xun00 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 140 um2, 1.1 % a unit over mismatch
+xun01 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun02 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun03 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun04 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun05 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun06 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun07 dn5 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun08 dn4 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun09 dn4 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun10 dn4 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun11 dn4 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun12 dn3 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun13 dn3 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun14 dn2 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xun15 ln2 vgn ln1 vss sky130_fd_pr__nfet_01v8_lvt w=7.225 l=20 ad=2.0953 as=2.0953 pd=15.03 ps=15.03 $ 3.2 % wider, for the drop it loses to ln2
+
+* N DIVIDER, SECOND LEVEL
+xvn0 dn1 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ a ninetieth of the first level's density, ln2 0.09 to 0.15 V over ln1
+xvn1 dn1 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn2 dn1 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn3 dn1 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn4 dn0 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn5 dn0 vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn6 dnh vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xvn7 dmp vgn ln2 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* N UNIT SWITCHES
+xon5 nbus t5 dn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn5 dmp t5b dn5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon4 nbus t4 dn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn4 dmp t4b dn4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon3 nbus t3 dn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn3 dmp t3b dn3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon2 nbus t2 dn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn2 dmp t2b dn2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon1 nbus t1 dn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn1 dmp t1b dn1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon0 nbus t0 dn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn0 dmp t0b dn0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xonh nbus th dnh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdnh dmp thb dnh vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * SIGN
-xsp0 fp ts pbus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 uA at most, about 10 mV of drop at ss_cold
-xsp1 fn tsb pbus vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsn0 fn tsb nbus vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsn1 fp ts nbus vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsg0 fp ts pbus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.6 uA at most, under 10 mV at ss_cold
+xsg1 fn tsb pbus vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsg2 fn tsb nbus vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsg3 fp ts nbus vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOGIC
 xitsp tsb ts vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter

@@ -16,15 +16,19 @@ GAP = 10.0
 # The gain network's pins all sit on its left edge, so the bias block goes to
 # its left and the injector to its right, and the OTA under it. Of the orders
 # tried this one is the smallest of those that keep the virtual grounds (fp,
-# fn, vsp, vsn) and the integrator's summing nodes under 20 fF.
+# fn, vsp, vsn) and the integrator's summing nodes under 20 fF. The trim DAC
+# is the widest block and has its pins on its left edge, so it takes a row of
+# its own over the gain network, which leaves fp and fn at 38 fF against 56
+# to 60 fF in the other rows tried.
 ROWS = [
     ["pbs_replica", "pbs_pseudores"],
     ["pbs_ota", "pbs_integrator"],
     ["pbs_bias", "pbs_gainnet", "pbs_injector"],
+    ["pbs_trimdac"],
 ]
 
 # Blocks not drawn yet, whose wires pbs_channel estimates itself
-UNDRAWN = ["pbs_trimdac", "pbs_comp"]
+UNDRAWN = ["pbs_comp"]
 
 # WIRE BETWEEN BLOCKS
 # A 0.3 um met3 track, with the nominal area and fringe capacitance of the
@@ -169,14 +173,14 @@ def draw(blocks, out):
 # Each file's section runs from its "* WIRE LOADS" label to its first line
 # that is not a comment or a load.
 CHANNEL_HEADER = """* WIRE LOADS
-* Written by layout/floorplan.py (make floorplan) from the pins of the seven
+* Written by layout/floorplan.py (make floorplan) from the pins of the eight
 * drawn blocks in its floorplan: the half-perimeter of each net's pins plus
 * 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
 """
 STAB_HEADER = """* WIRE LOADS
 * The same as pbs_channel's, from layout/floorplan.py.
 """
-STAB_NETS = {"ota_cm": "ota_cmo", "int_cm": "int_cmo"}
+STAB_NETS = {"ota_cm": "ota_cmo", "int_cm": "int_cmo", "dac_loop": "dac_eo"}
 
 
 def replace_section(path, text):

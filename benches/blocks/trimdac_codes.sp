@@ -22,51 +22,41 @@ bt5 t5 0 v = {vdd} * (floor(v(code) / 32 + 1e-3) - 2 * floor(v(code) / 64 + 1e-3
 bt6 t6 0 v = {vdd} * (floor(v(code) / 64 + 1e-3) - 2 * floor(v(code) / 128 + 1e-3))
 bt7 t7 0 v = {vdd} * (floor(v(code) / 128 + 1e-3) - 2 * floor(v(code) / 256 + 1e-3))
 
-xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th pbs_trimdac
+xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th loop loop pbs_trimdac
 
 .control
 set num_threads=1
 save vfp#branch vfn#branch vdd#branch
 
-* Every code change needs gmin stepping, so a corner takes three to five minutes.
+* Every level needs gmin stepping in its operating point, so a sweep of 256
+* codes takes two to four minutes on the schematic and about twice that on the
+* extraction. The negative sign routes the same units through the other two
+* sign switches, whose drop is common to every unit of a side, so the positive
+* sign alone is swept, with the half unit low and high.
 
-* SWEEPS: positive half low, positive half high, negative half low, negative half high
+* SWEEPS: half unit low, half unit high
 dc vcode 0 255 1
 alter vhalf dc = 1
 dc vcode 0 255 1
-alter vsign dc = 1
-alter vhalf dc = 0
-dc vcode 0 255 1
-alter vhalf dc = 1
-dc vcode 0 255 1
 
-* TRANSFER PER SIDE, (i(fp) - i(fn)) / 2, sign folded out
+* TRANSFER PER SIDE, (i(fp) - i(fn)) / 2
 let p0 = (dc1.vfp#branch - dc1.vfn#branch) / 2
 let p1 = (dc2.vfp#branch - dc2.vfn#branch) / 2
-let n1 = (dc4.vfn#branch - dc4.vfp#branch) / 2
-let n0 = (dc3.vfn#branch - dc3.vfp#branch) / 2
 
 * LSB FROM THE END POINTS
 let lsb = (p0[255] - p0[0]) / 255
-let lsbn = (n0[255] - n0[0]) / 255
 let ilsb_na = lsb * 1e9
-let ilsb_neg_na = lsbn * 1e9
 let step_mv = 2 * lsb * 640e3 * 1e3
 echo "ilsb_na = $&ilsb_na"
-echo "ilsb_neg_na = $&ilsb_neg_na"
 * step_mv takes Rf at its nominal 640 kohm; trimdac_drift.sp uses the simulated Rf
 echo "step_mv = $&step_mv"
 
 * DNL OF THE CODE STEPS AND OF THE HALF UNIT
 let dp0 = (p0[1,255] - p0[0,254]) / lsb - 1
 let dp1 = (p1[1,255] - p1[0,254]) / lsb - 1
-let dn0 = (n0[1,255] - n0[0,254]) / lsbn - 1
-let dn1 = (n1[1,255] - n1[0,254]) / lsbn - 1
 let hp = (p1 - p0) / lsb - 0.5
-let hn = (n1 - n0) / lsbn - 0.5
 let dnl_code = max(vecmax(abs(dp0)), vecmax(abs(dp1)))
-let dnl_code = max(dnl_code, max(vecmax(abs(dn0)), vecmax(abs(dn1))))
-let dnl_half = max(vecmax(abs(hp)), vecmax(abs(hn)))
+let dnl_half = vecmax(abs(hp))
 let dnl_max_lsb = max(dnl_code, dnl_half)
 echo "dnl_code_lsb = $&dnl_code"
 echo "dnl_half_lsb = $&dnl_half"
@@ -75,15 +65,12 @@ echo "dnl_max_lsb = $&dnl_max_lsb"
 * INL AGAINST THE END-POINT LINE
 let ramp = vector(256)
 let ip0 = (p0 - p0[0]) / lsb - ramp
-let in0 = (n0 - n0[0]) / lsbn - ramp
-let inl_max_lsb = max(vecmax(abs(ip0)), vecmax(abs(in0)))
+let inl_max_lsb = vecmax(abs(ip0))
 echo "inl_max_lsb = $&inl_max_lsb"
 
 * MONOTONIC OVER THE 1024 LEVELS
-* Each sign must rise through code and half alike, in the order c, c + 1/2, c + 1.
-let up = min(vecmin(p1 - p0), vecmin(p0[1,255] - p1[0,254]))
-let un = min(vecmin(n1 - n0), vecmin(n0[1,255] - n1[0,254]))
-let step_min = min(up, un)
+* The levels must rise in the order c, c + 1/2, c + 1.
+let step_min = min(vecmin(p1 - p0), vecmin(p0[1,255] - p1[0,254]))
 let monotonic = step_min gt 0
 let step_min_lsb = step_min / lsb
 echo "step_min_lsb = $&step_min_lsb"
@@ -91,11 +78,8 @@ echo "monotonic = $&monotonic"
 
 * COMMON-MODE CURRENT INTO F
 let cmp = dc2.vfp#branch + dc2.vfn#branch
-let cmn = dc4.vfp#branch + dc4.vfn#branch
-let icm_fs_ua = max(abs(cmp[255]), abs(cmn[255])) * 1e6
-let icm_all = max(vecmax(abs(cmp)), vecmax(abs(cmn)))
-let icm_all = max(icm_all, vecmax(abs(dc1.vfp#branch + dc1.vfn#branch)))
-let icm_all = max(icm_all, vecmax(abs(dc3.vfp#branch + dc3.vfn#branch)))
+let icm_fs_ua = abs(cmp[255]) * 1e6
+let icm_all = max(vecmax(abs(cmp)), vecmax(abs(dc1.vfp#branch + dc1.vfn#branch)))
 let icm_max_ua = icm_all * 1e6
 echo "icm_fs_ua = $&icm_fs_ua"
 echo "icm_max_ua = $&icm_max_ua"
@@ -103,9 +87,7 @@ echo "icm_max_ua = $&icm_max_ua"
 * SUPPLY CURRENT
 let idd1 = vecmax(-dc1.vdd#branch)
 let idd2 = vecmax(-dc2.vdd#branch)
-let idd3 = vecmax(-dc3.vdd#branch)
-let idd4 = vecmax(-dc4.vdd#branch)
-let idd_max_ua = max(max(idd1, idd2), max(idd3, idd4)) * 1e6
+let idd_max_ua = max(idd1, idd2) * 1e6
 echo "idd_max_ua = $&idd_max_ua"
 
 * EVERY LINE LOW

@@ -17,20 +17,21 @@ vt6 t6 0 0
 vt7 t7 0 0
 vth th 0 0
 
-xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th pbs_trimdac
+xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th eo eg pbs_trimdac
+vlp eg eo dc 0 ac 0
 
 .control
 set num_threads=1
 
 * The probe drives the sink's gate, a gate load, so -v(eo)/v(eg) is the loop gain.
 * Every line low closes the settling switches and puts the gate filters on the masters.
-alter @v.xdac.vlp[acmag] = 1
+alter vlp acmag = 1
 op
 let vsupply = v(vdd)
 let vq_err_mv_low = (v(xdac.snm) - v(xdac.vq)) * 1e3
 echo "vq_err_mv_low = $&vq_err_mv_low"
 ac dec 20 1e-2 1e8
-let t = -v(xdac.eo) / v(xdac.eg)
+let t = -v(eo) / v(eg)
 let mag = db(t)
 let ph = 180 * cph(t) / pi
 meas ac dc_db_low find mag at=1e-2
@@ -43,7 +44,7 @@ echo "pm_deg_low = $&pm_deg_low"
 
 alter vth dc = op1.vsupply
 ac dec 20 1e-2 1e8
-let t = -v(xdac.eo) / v(xdac.eg)
+let t = -v(eo) / v(eg)
 let mag = db(t)
 let ph = 180 * cph(t) / pi
 meas ac dc_db_high find mag at=1e-2

@@ -26,7 +26,7 @@ vt6 t6 0 {vdd}
 vt7 t7 0 {vdd}
 vth th 0 {vdd}
 
-xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th pbs_trimdac
+xdac vdd vss fp fn ts t0 t1 t2 t3 t4 t5 t6 t7 th loop loop pbs_trimdac
 
 .control
 set num_threads=1
