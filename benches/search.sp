@@ -52,6 +52,11 @@ xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 ste
 * ngspice has no .noise with KLU, so the noise bench keeps Sparse.
 .option klu
 
+* The operating points skip the direct Newton attempt, which never converges
+* in this deck. Gmin stepping starts from zero anyway, so the solution is the
+* same.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -86,7 +91,10 @@ destroy all
 
 * SEARCH AND DC MODE
 * As in the tone bench, the bridges hold code 0 in slow mode until the first
-* clock edge has loaded the reset state.
+* clock edge has loaded the reset state. The reset stays although the levels
+* are restored in place above: without it the transient's device evaluation
+* took about 30 % longer for the same record (design note "Cost of the search
+* and DC-mode benches").
 reset
 altermod out_sel0 out_low = $vsupply
 altermod out_fast out_high = 0

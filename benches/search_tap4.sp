@@ -50,6 +50,11 @@ xdut vdd 0 inp inn outp outn ibias sel0 sel1 sel2 sel3 sel4 fast step1 step2 ste
 * ngspice has no .noise with KLU, so the noise bench keeps Sparse.
 .option klu
 
+* The operating points skip the direct Newton attempt, which never converges
+* in this deck. Gmin stepping starts from zero anyway, so the solution is the
+* same.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -199,14 +199,39 @@ mode.
 Blocks of the offset search
 ---------------------------
 
-The trim DAC and the comparator are not drawn yet. Their figures below come
-from their block decks on the schematic (``python3 sizing/runblock.py DECK
---corner C``), run on 2026-12-23 with the netlists of this release. The
-trim DAC's reference is vdd/4 across 72 units of the gain network's 10 kΩ
-resistor, mirrored into P and N arrays of 512 half-LSB units whose gate lines
-are filtered by a pseudo-resistor and 10 pF. The comparator is a static
-preamplifier (standard-Vt pair, W 12 µm, L 1 µm, 250 kΩ loads), a StrongARM
-latch and an SR latch.
+The trim DAC is drawn (layout/pbs_trimdac.py, 335 by 227 µm, 273 extracted
+devices of which 20 are dummies). Each side has four equal self-cascoded
+segments of 64 LSB for t7 and t6. A segment goes to the output bus below the
+code of t7 and t6, to the dump node above it, and at that code it feeds a
+divider of two levels of equal units: sixteen units of 4 LSB (eight for t5,
+four for t4, two for t3, one for t2 and one that feeds the second level), and
+eight units of 0.5 LSB (four for t1, two for t0, one for th and one always
+dumped). Because the next segment feeds the divider, the DAC is monotonic
+whatever the segments' mismatch, and its DNL rests on the divider units. The
+reference is vdd/8 across a 336 µm res_high_po string held by an error
+amplifier, so the output step is a resistor ratio times vdd. The sign swaps
+the P and N arrays between fp and fn.
+
+The DAC's figures come from ``signoff sim signoff/pbs_trimdac.toml codes
+noise --corner C``, on the schematic (``--schematic``, 2026-12-24 05:50 to
+05:58 UTC, sweeping both signs) and on the extraction (DAC_EXTRACTED_RUN).
+The comparator is not drawn yet. Its figures come from its block decks on
+the schematic (``python3 sizing/runblock.py DECK --corner C``), run on
+2026-12-23. It is a static preamplifier (standard-Vt pair, W 12 µm, L 1 µm,
+250 kΩ loads), a StrongARM latch and an SR latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (deck)
+     - Budget
+     - tt, schematic
+     - tt, extraction
+     - ss_cold, schematic
+     - ss_cold, extraction
+     - ff_hot, schematic
+     - ff_hot, extraction
+DAC_ROWS
 
 .. list-table::
    :header-rows: 1
@@ -216,42 +241,6 @@ latch and an SR latch.
      - tt
      - ss_cold
      - ff_hot
-   * - DAC LSB current (trimdac_codes)
-     - about 10 nA
-     - 10.8 nA
-     - 9.0 nA
-     - 12.9 nA
-   * - DAC DNL, every code, without mismatch (trimdac_codes)
-     - ≤ 0.5 LSB
-     - 0.007
-     - 0.029
-     - 0.009
-   * - DAC INL (trimdac_codes)
-     - printed
-     - 0.007
-     - 0.039
-     - 0.008
-   * - DAC common-mode current into F at full scale (trimdac_codes)
-     - ≤ 0.3 µA
-     - 0.001 µA
-     - 0.004 µA
-     - 0.0001 µA
-   * - DAC supply current, any code (trimdac_codes)
-     - ≤ 10 µA
-     - 6.8 µA
-     - 5.7 µA
-     - 8.3 µA
-   * - DAC differential current with every line low (trimdac_codes)
-     - under 100 pA
-     - 0.04 pA
-     - 0.02 pA
-     - 53 pA
-   * - DAC noise at full scale referred to the input at 36 dB, 1 kHz
-       (trimdac_noise)
-     - ≤ 8 nV/√Hz
-     - 4.3 nV/√Hz
-     - not run
-     - not run
    * - Comparator offset σ (comp_offset, 30 seeds at tt, 10 at the others)
      - ≤ 3 mV
      - 1.63 mV
@@ -278,14 +267,16 @@ latch and an SR latch.
      - 0.02 nA
      - 0.59 nA
 
-The DAC adds 105 fF at fp and 189 fF at fn at full scale and 40 and 20 fF with
-every line low (trimdac_noise at tt), against a budget of about 100 fF. Its
-DNL over five mismatch seeds at tt (trimdac_codes through sizing/runblock.py,
-2026-12-24, 00:55 UTC, schematic) is 0.20 to 0.56 LSB, over half an LSB in
-two of them (0.548 and 0.559 LSB), and in one seed a half-unit level steps
-back by 0.07 LSB. Both stand in signoff/pending. The comparator adds about
-86 fF differentially at its inputs. Its offset decks clock it at 1 µs instead
-of 4 µs.
+
+At full scale the DAC adds FS_CAP at fp and fn, and OFF_CAP with
+every line low (trimdac_noise, extraction at tt), against about 100 fF in the
+plan. On the schematic the same figures are 223 and 357 fF, and 22 and 12 fF.
+Most of the difference is the wiring of the output buses across the block.
+The item stays in signoff/pending. The worst DNL of each of 30 mismatch samples
+at tt (``make trimdac-mismatch``, schematic, 2429542) lies between 0.110 and
+0.283 LSB, 0.283 LSB as \|mean\| + 3σ, and every sample is monotonic
+(doc/mismatch.md). The comparator adds about 86 fF differentially at its
+inputs. Its offset decks clock it at 1 µs instead of 4 µs.
 
 Operating and bench conditions
 ------------------------------
@@ -365,8 +356,8 @@ with the 10 kHz tone on. The search_tap4 bench uses a build of the same logic
 that searches tap 4 alone; it gives the mismatch row at tt and the case with
 the tone on during the search. The dcmode bench repeats the search's decisions
 with ideal comparisons in operating points at 27 C, then holds the trim at
-−40 C and 105 C and at vdd ± 2 %. The trim DAC and the comparator are
-simulated from their schematics in every channel bench.
+−40 C and 105 C and at vdd ± 2 %. The trim DAC is simulated from its
+extraction and the comparator from its schematic in every channel bench.
 
 .. include:: results.rst
 

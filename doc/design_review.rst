@@ -387,6 +387,58 @@ unless a row names another run.
      - dc_exit_settling, DC mode left with the tone on: 87 µs at tt and
        196 µs worst (ss_cold)
 
+Review of the landed search and of the drawn search blocks
+----------------------------------------------------------
+
+A review of the landed search ran a fresh-clone ``.ci/run`` and a set of
+searches, and a review of the plan for the drawn search blocks worked its
+cases by hand. Two of their faults are closed by the rebuilt and drawn trim
+DAC. DR-30, DR-31 and DR-33 (the search at zero offset, the comparator still
+a schematic and the supply window of DC mode) and DR-34 to DR-36 (trimmed-servo
+mode) are still open and covered by no run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-32
+     - A fresh-clone ``.ci/run`` of the landed search took 31 min 8 s and
+       173 CPU-minutes on the reviewer's machine, past both aims, before the
+       trim DAC was drawn.
+     - CI past its aims
+     - The DAC's block row sweeps the 512 levels of the positive sign at
+       three corners, and its 30-sample mismatch sweep is the make target
+       ``trimdac-mismatch``. The search benches skip the direct Newton
+       attempt of their operating points, which saves about 1 %; nothing
+       else in them could be cut without moving a figure (design note "Cost
+       of the search and DC-mode benches"). The extracted DAC (273 devices,
+       2185 capacitors) makes every channel bench slower than the schematic
+       whose units ran as m-multiplied devices.
+     - CLEAN_CLONE_RUN
+   * - DR-37
+     - Drawn with few devices, a DAC of wide devices in place of units steps
+       by 0.16 LSB at 127 to 128 and 0.44 LSB under segments before any
+       mismatch, because the kit shifts each instance's threshold with its
+       width, and the landed DAC's 512 units a side would extract to about
+       2,900 devices.
+     - DAC monotonicity and DNL
+     - Four equal self-cascoded segments a side on t7 and t6, the next one
+       feeding a divider of two levels of equal units (sixteen of 4 LSB,
+       eight of 0.5 LSB). The divider fed by the next segment makes the DAC
+       monotonic whatever the segments' mismatch, and every unit of a level
+       shares its source, gate and width. Only the feed unit is wider, by
+       1.8 % (P) and 3.2 % (N), for the lower voltage across it (design note
+       "Trim DAC: a MOS R-2R ladder divided by the drain voltages of its
+       legs").
+     - signoff/pbs_trimdac.toml, rows dnl and monotonic on the extraction at
+       tt, ss_cold and ff_hot (EXTRACTED_DNL); ``make trimdac-mismatch``,
+       30 samples at tt on the schematic (0.283 LSB as |mean| + 3σ, every sample monotonic, doc/mismatch.md)
+
 Changes after the review
 ------------------------
 

@@ -13,18 +13,18 @@ the change leaves no step behind.
 
 Every block is hand-written SPICE on the SKY130 devices, sized by Python scripts
 from gm/ID tables that the project sweeps itself. The seven blocks of the servo
-channel are drawn by gdstk scripts around Magic's device cells, and every
-channel bench simulates them extracted from those layouts. The trim DAC and
-comparator of the offset search are not drawn yet, and the benches simulate
-them from their schematics.
+channel and the trim DAC are drawn by gdstk scripts around Magic's device
+cells, and every channel bench simulates them extracted from those layouts.
+The comparator of the offset search is not drawn yet, and the benches
+simulate it from its schematic.
 The sequencer is synthesisable SystemVerilog and runs inside the transistor
 benches through ngspice's d_cosim.
 
 A clocked comparator on the outputs and a trim DAC into F let the sequencer
 search a trim code for each of the five taps. With the pin dc high after a
 search, the channel runs in DC mode: the servo is held, the stored trim of the
-selected tap cancels the offset, and static input changes pass. The trim DAC
-and the comparator are simulated from their schematics and are not drawn yet.
+selected tap cancels the offset, and static input changes pass. The
+comparator is simulated from its schematic and is not drawn yet.
 
 ```
            100 ohm (source)              Cf
@@ -115,9 +115,11 @@ cal synchroniser.
 Leaving hold (the end of a search that leaves servo mode, dc falling, or a tap
 that is not valid) starts fast mode and the exit steps, as a gain change does,
 because the integrator wandered while it was held. The trim DAC gives
-±(code + th/2) LSB per side from a reference of vdd/4 across a string of the
-gain network's own 10 kΩ unit, so one LSB moves the output by about 12.8 mV at
-1.8 V, a resistor ratio times vdd, at every tap. A stored trim therefore follows
+±(code + th/2) LSB per side. Four equal segments of 64 LSB a side cover t7 and
+t6, and the next segment feeds a divider of two levels of equal units for the
+rest, so the DAC is monotonic whatever the segments' mismatch. Its reference
+is vdd/8 across a res_high_po string, so one LSB moves the output by about
+13.3 mV at 1.8 V, a resistor ratio times vdd, at every tap. A stored trim therefore follows
 the supply, at about −1.4 mV of output per mV of vdd at 36 dB with 40 mV in,
 as a ratiometric sensor's offset does too.
 
@@ -202,10 +204,11 @@ Python 3.11 with numpy, scipy, matplotlib, pytest and gdstk is installed into
 | Command | What it does |
 |---|---|
 | `make sim` | runs the main-function bench at tt and writes `build/fn_tt.png` |
-| `make layout` | draws the seven drawn blocks into `build/gds/` |
-| `make floorplan` | places the seven blocks, writes the wire loads between them into pbs_channel and the stab bench, and draws doc/channel.png |
+| `make layout` | draws the eight drawn blocks into `build/gds/` |
+| `make floorplan` | places the eight drawn blocks, writes the wire loads between them into pbs_channel and the stab bench, and draws doc/channel.png |
 | `make mismatch` | the slow corner over 30 mismatch samples at tt, and the tone case over 10 at ss_hot |
 | `make search-mismatch` | the DC-mode offset after a tap-4 search over 30 mismatch samples at ss_cold, ss_hot and ff_hot |
+| `make trimdac-mismatch` | the trim DAC's worst DNL over 30 mismatch samples at tt, on the schematic |
 | `make crossings` | the offset, fn and thd benches at three crossings of supply and temperature |
 | `make test` | builds everything, runs pytest, runs `signoff run` on each configuration in signoff/ and prints signoff/pending |
 | `make tables` | sweeps gm/ID, gm/gds, current density and fT of the four core devices at every corner into `build/sizing/` |
@@ -223,10 +226,10 @@ matplotlib pytest gdstk`). `make test` is the test command that `.ci/run` calls.
 
 The project is judged by `signoff`, a tool that it needs but does not contain.
 `signoff run signoff/putbackservo.toml` simulates every bench at the four
-corners of the specification on the channel, its seven drawn blocks extracted
-and the trim DAC and comparator from their schematics, holds each
+corners of the specification on the channel, its eight drawn blocks extracted
+and the comparator from its schematic, holds each
 figure to the locked limits and to the project's own rows (tone_settling,
-offset_corners, stability_replica, gain_mismatch_code0 to gain_mismatch_code4,
+offset_corners, stability_replica, stability_trimdac, gain_mismatch_code0 to gain_mismatch_code4,
 model_corner and the rows of
 the offset search and DC mode), and plants the faults of tests/faults/ in
 copies. The skipped exit steps are planted
@@ -245,8 +248,10 @@ transistor-level searches.
 
 Each block has a configuration of its own (signoff/pbs_*.toml) in which
 Magic's and KLayout's DRC, netgen's LVS and one row on that block alone are
-judged at tt, ss_cold and ff_hot. The integrator's and the gain network's
-configurations each plant a layout fault that LVS catches. Only a last line
+judged at tt, ss_cold and ff_hot. The integrator's, the gain network's and
+the trim DAC's configurations each plant a layout fault that LVS catches. The
+trim DAC's row is its DNL over the 512 levels of the positive sign, on the
+extraction. Only a last line
 of SIGNOFF PASS is signed off. What is not built yet or not met stands in
 signoff/pending, which the test command prints. It now holds only the
 block-level budgets of the plan that are still missed.
@@ -272,6 +277,6 @@ figures did.
 | sizing/ | model header, gm/ID and delay sweeps, sizing scripts |
 | layout/ | one gdstk script a block, the layers and helpers they share (sky130_layout.py), and the floorplan (floorplan.py) |
 | model/ | behavioural model, its parameter extraction and its bench |
-| signoff/ | sign-off configurations (the channel and its seven blocks), the copied limits, pending, studies/ outside CI |
+| signoff/ | sign-off configurations (the channel and its eight drawn blocks), the copied limits, pending, studies/ outside CI |
 | doc/ | design review, datasheet, failure notes |
 | tests/ | pytest, cases/, fixtures/, faults/ |

@@ -66,3 +66,23 @@ corner meets the row.
 
 The spread is highest at ff_hot, where the LSB is largest (12.9 nA, so about
 16 mV of output a code), because the quantisation's half LSB is part of it.
+
+## Trim DAC DNL at tt
+
+The trim DAC's DNL rests on the matching of its divider units, since the
+segment that feeds the divider makes every segment transition one LSB
+whatever the segments' mismatch. `make trimdac-mismatch`
+(signoff/studies/trimdac_mismatch.toml) swept the 512 levels of the positive
+sign on each of 30 fixed-seed samples at tt, on the schematic, at 2429542
+(2026-12-24, 06:45 to 07:03 UTC). The extraction was not run over mismatch,
+because it takes about twice as long as the schematic.
+
+| Figure | Lowest | Highest | σ | \|mean\| + 3σ | Limit |
+|---|---|---|---|---|---|
+| Worst DNL of a sample (LSB) | 0.110 | 0.283 | 0.040 | 0.283 | 0.5 |
+| Worst half-unit DNL of a sample (LSB) | 0.007 | 0.044 | 0.011 | | |
+| Worst INL of a sample (LSB) | 0.26 | 0.87 | 0.16 | | |
+| LSB current (nA) | 9.49 | 11.10 | 0.37 | | |
+
+Every sample was monotonic. The INL and the LSB spread come from the
+segments' and the masters' mismatch, which the divider does not see.
