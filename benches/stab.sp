@@ -72,7 +72,7 @@ vdac_th dac_th 0 0
 
 * WIRE LOADS
 * The same as pbs_channel's, from layout/floorplan.py.
-cw_dac_loop dac_eo 0 6f
+cw_dac_loop dac_eo 0 5f
 cw_fn fn 0 38f
 cw_fp fp 0 38f
 cw_ib_inj ib_inj 0 20f
