@@ -214,7 +214,7 @@ the P and N arrays between fp and fn.
 
 The DAC's figures come from ``signoff sim signoff/pbs_trimdac.toml codes
 noise --corner C``, on the schematic (``--schematic``, 2026-12-24 05:50 to
-05:58 UTC, sweeping both signs) and on the extraction (DAC_EXTRACTED_RUN).
+05:58 UTC, sweeping both signs) and on the extraction (tt only, 07:49 UTC). The clean-clone run of 3934840 gave 0.155 LSB as the worst extracted DNL over its three corners.
 The comparator is not drawn yet. Its figures come from its block decks on
 the schematic (``python3 sizing/runblock.py DECK --corner C``), run on
 2026-12-23. It is a static preamplifier (standard-Vt pair, W 12 µm, L 1 µm,
@@ -231,7 +231,46 @@ the schematic (``python3 sizing/runblock.py DECK --corner C``), run on
      - ss_cold, extraction
      - ff_hot, schematic
      - ff_hot, extraction
-DAC_ROWS
+   * - DNL, worst level (trimdac_codes)
+     - ≤ 0.5 LSB
+     - 0.126
+     - 0.126
+     - 0.155
+     - in the 0.155 worst
+     - 0.083
+     - in the 0.155 worst
+   * - LSB current (trimdac_codes)
+     - about 10 nA
+     - 10.43 nA
+     - 10.32 nA
+     - 8.80 nA
+     - not run apart
+     - 12.56 nA
+     - not run apart
+   * - Common-mode current into F at full scale (trimdac_codes)
+     - ≤ 0.3 µA
+     - 0.050 µA
+     - 0.051 µA
+     - 0.068 µA
+     - not run apart
+     - 0.043 µA
+     - not run apart
+   * - Supply current, any code (trimdac_codes)
+     - ≤ 10 µA
+     - 6.4 µA
+     - 6.3 µA
+     - 5.3 µA
+     - not run apart
+     - 7.8 µA
+     - not run apart
+   * - Noise at full scale, input-referred at 36 dB (trimdac_noise, 100 Hz to 100 kHz average)
+     - ≤ 8 nV/√Hz
+     - 6.5 nV/√Hz
+     - 6.5 nV/√Hz
+     - 5.6 nV/√Hz
+     - not run apart
+     - 7.6 nV/√Hz
+     - not run apart
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +307,7 @@ DAC_ROWS
      - 0.59 nA
 
 
-At full scale the DAC adds FS_CAP at fp and fn, and OFF_CAP with
+At full scale the DAC adds 656 and 750 fF at fp and fn, and 112 and 90 fF with
 every line low (trimdac_noise, extraction at tt), against about 100 fF in the
 plan. On the schematic the same figures are 223 and 357 fF, and 22 and 12 fF.
 Most of the difference is the wiring of the output buses across the block.

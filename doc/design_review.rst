@@ -419,7 +419,8 @@ mode) are still open and covered by no run.
        of the search and DC-mode benches"). The extracted DAC (273 devices,
        2185 capacitors) makes every channel bench slower than the schematic
        whose units ran as m-multiplied devices.
-     - CLEAN_CLONE_RUN
+     - The clean-clone run of 3934840: 39 min 28 s and 202 CPU-minutes,
+       past both aims, so DR-32 stays open in signoff/pending
    * - DR-37
      - Drawn with few devices, a DAC of wide devices in place of units steps
        by 0.16 LSB at 127 to 128 and 0.44 LSB under segments before any
@@ -436,7 +437,7 @@ mode) are still open and covered by no run.
        "Trim DAC: a MOS R-2R ladder divided by the drain voltages of its
        legs").
      - signoff/pbs_trimdac.toml, rows dnl and monotonic on the extraction at
-       tt, ss_cold and ff_hot (EXTRACTED_DNL); ``make trimdac-mismatch``,
+       tt, ss_cold and ff_hot (0.155 LSB worst, every corner monotonic, clean-clone run of 3934840); ``make trimdac-mismatch``,
        30 samples at tt on the schematic (0.283 LSB as |mean| + 3σ, every sample monotonic, doc/mismatch.md)
 
 Changes after the review

@@ -42,6 +42,8 @@ ROWS = [
     ("stability_integrator_cm", "Phase margin, integrator common-mode loop (deg)", "≥ 45", CHANNEL,
      "{:.0f}", "min"),
     ("stability_replica", "Phase margin, replica loop, five modes (deg)", "≥ 45", CHANNEL, "{:.0f}", "min"),
+    ("stability_trimdac", "Phase margin, trim DAC reference loop, lines low and th high (deg)", "≥ 45", CHANNEL,
+     "{:.0f}", "min"),
     ("startup", "Start-up from a 10 µs ramp, codes 0 and 4 (µs)", "≤ 1000", CHANNEL, "{:.0f}", "max"),
     ("thd", "THD at 1 Vpp, 10 kHz, 36 dB, stretch (dBc)", "≤ −60", CHANNEL, "{:.1f}", "max"),
     ("model_agreement", "Model against transistors, slow corner, five codes (%)", "≤ 15",
