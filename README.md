@@ -119,7 +119,9 @@ because the integrator wandered while it was held. The trim DAC gives
 t6, and the next segment feeds a divider of two levels of equal units for the
 rest, so the DAC is monotonic whatever the segments' mismatch. Its reference
 is vdd/8 across a res_high_po string, so one LSB moves the output by about
-13.3 mV at 1.8 V, a resistor ratio times vdd, at every tap. A stored trim therefore follows
+13.3 mV at 1.8 V (trimdac_codes at tt on the schematic, `signoff sim
+--schematic` on 2026-12-24 at 05:50 UTC), a resistor ratio times vdd, at
+every tap. A stored trim therefore follows
 the supply, at about −1.4 mV of output per mV of vdd at 36 dB with 40 mV in,
 as a ratiometric sensor's offset does too.
 
