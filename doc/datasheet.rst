@@ -214,7 +214,7 @@ the P and N arrays between fp and fn.
 
 The DAC's figures come from ``signoff sim signoff/pbs_trimdac.toml codes
 noise --corner C``, on the schematic (``--schematic``, 2026-12-24 05:50 to
-05:58 UTC, sweeping both signs) and on the extraction (tt only, 2026-12-24 05:49 to 06:02 UTC, at the layout of 2429542). The clean-clone run of 3934840 gave 0.155 LSB as the worst extracted DNL over its three corners.
+05:58 UTC, sweeping both signs) and on the extraction (tt only, 2026-12-24 05:49 to 06:02 UTC, with the layout as drawn then, before its eg pin moved). The clean-clone run of 3934840 gave 0.155 LSB as the worst extracted DNL over its three corners.
 The comparator is not drawn yet. Its figures come from its block decks on
 the schematic (``python3 sizing/runblock.py DECK --corner C``), run on
 2026-12-23. It is a static preamplifier (standard-Vt pair, W 12 µm, L 1 µm,
