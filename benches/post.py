@@ -123,6 +123,19 @@ def search_tap4():
     show("vos_tap4_mv", window_mean(time, record["vd"], DC_WINDOW_TAP4) * 1e3)
 
 
+# DC MODE HELD LONG
+# The pins of the dchold bench are released just after the logic's edge at
+# 10 us, when hold falls.
+TIME_HOLD_LEFT = 10e-6
+
+
+def dchold():
+    final = data("dchold_final.dat")["final"][0]
+    for tap, name in ((0, "change_t_settle_us"), (4, "exit_t_settle_us")):
+        record = data(f"dchold{tap}.dat")
+        show(name, measure.settling_time(scale(record), record["vd"], TIME_HOLD_LEFT, final, TOL_SETTLE) * 1e6)
+
+
 def startup():
     for code in (0, 4):
         final = data(f"startup_final{code}.dat")
@@ -177,7 +190,7 @@ def stab():
 
 
 BENCHES = dict(bw=bw, hp=hp, noise=noise, settle=settle, tone=tone, startup=startup, fn=fn, thd=thd, stab=stab,
-               search=search, search_tap4=search_tap4)
+               search=search, search_tap4=search_tap4, dchold=dchold)
 
 
 def main():

@@ -40,7 +40,31 @@ abridge_step3 [dstep3] [step3] out_step3
 * SEARCH AND TRIM BRIDGES
 * Unknown at the operating point reads as low, so the trim is zero and the
 * injector runs until the first clock edge loads the reset state.
-abridge_trim [dts dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dth dhold dcomp_en] [ts t0 t1 t2 t3 t4 t5 t6 t7 th hold comp_en] out_line
+* Each trim line and hold has a model of its own, so that a bench can pin it
+* to the level of a stored trim for an operating point.
+abridge_ts [dts] [ts] out_ts
+abridge_t0 [dt0] [t0] out_t0
+abridge_t1 [dt1] [t1] out_t1
+abridge_t2 [dt2] [t2] out_t2
+abridge_t3 [dt3] [t3] out_t3
+abridge_t4 [dt4] [t4] out_t4
+abridge_t5 [dt5] [t5] out_t5
+abridge_t6 [dt6] [t6] out_t6
+abridge_t7 [dt7] [t7] out_t7
+abridge_th [dth] [th] out_th
+abridge_hold [dhold] [hold] out_hold
+abridge_comp_en [dcomp_en] [comp_en] out_line
+.model out_ts dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t1 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t2 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t3 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t4 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t5 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t6 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_t7 dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_th dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
+.model out_hold dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
 abridge_clk [dcomp_clk] [clk] out_line
 abridge_flags [dbusy dvalid0 dvalid1 dvalid2 dvalid3 dvalid4] [busy valid0 valid1 valid2 valid3 valid4] out_line
 .model out_line dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n)
