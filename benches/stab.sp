@@ -41,8 +41,8 @@ xgain vdd 0 inp inn vsp vsn fp fn outp outn sel0 sel1 sel2 sel3 sel4 pbs_gainnet
 xota vdd 0 ota_inp ota_inn outp outn vcm ib_ota ota_cmo ota_cmi pbs_ota
 xrep vdd 0 ib_rep fast step1 step2 step3 vbo vbn vbp pbs_replica
 xpr vdd 0 outp sump outn sumn vbn vbp pbs_pseudores
-xint vdd 0 sump sumn int_gp int_gn intp intn vcm ib_int int_cmo int_cmi pbs_integrator
-xinj vdd 0 intp intn fp fn ib_inj 0 pbs_injector
+xint vdd 0 sump sumn int_gp int_gn intp intn vcm ib_int int_cmo int_cmi hold pbs_integrator
+xinj vdd 0 intp intn fp fn ib_inj hold pbs_injector
 xdac vdd 0 fp fn 0 0 0 0 0 0 0 0 0 dac_th dac_eo dac_eg pbs_trimdac
 xcomp vdd 0 outp outn 0 0 comp pbs_comp
 ce_comp_outp outp 0 9f
@@ -70,23 +70,27 @@ iprobe_da 0 dac_eg dc 0 ac {dai}
 * one line high opens them, so its loop runs in both states.
 vdac_th dac_th 0 0
 
+* SERVO RUNNING
+vhold hold 0 0
+
 * WIRE LOADS
 * The same as pbs_channel's, from layout/floorplan.py.
 cw_dac_loop dac_eo 0 5f
 cw_fn fn 0 38f
 cw_fp fp 0 38f
+cw_hold hold 0 19f
 cw_ib_inj ib_inj 0 20f
 cw_ib_int ib_int 0 22f
 cw_ib_ota ib_ota 0 10f
 cw_ib_rep ib_rep 0 30f
-cw_int_cm int_cmo 0 6f
+cw_int_cm int_cmo 0 7f
 cw_intn intn 0 11f
 cw_intp intp 0 11f
 cw_ota_cm ota_cmo 0 9f
 cw_outn outn 0 48f
 cw_outp outp 0 50f
 cw_sumn sumn 0 18f
-cw_sump sump 0 18f
+cw_sump sump 0 21f
 cw_vbn vbn 0 37f
 cw_vbp vbp 0 34f
 cw_vcm vcm 0 29f

@@ -1,5 +1,5 @@
 * Fully differential folded-cascode integrator of the servo with its own CMFB.
-.subckt pbs_integrator vdd vss xp xn gp gn outp outn vcm ib cmo cmi
+.subckt pbs_integrator vdd vss xp xn gp gn outp outn vcm ib cmo cmi hold
 
 * BIAS
 xib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA from pbs_bias, 2 um fingers as in the top sources
@@ -36,6 +36,15 @@ xla sa sa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xlb sb sb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc cmo sa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmd cmo cmo vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RESET WHILE HELD
+* With hold high the injector is off, so nothing would stop the integrator
+* from winding up on the output's residual. The switches close the loop
+* around each capacitor instead, so the integrator sits at its own offset and
+* leaving hold starts from there. They close it through the gate tracks, which
+* the channel ties to xp and xn.
+xrsn outn hold gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: 0.9 V of gate drive at 1.62 V; a few hundred kohm against the gigaohm of the pseudo-resistor
+xrsp outp hold gn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INTEGRATING AND LOAD CAPACITORS
 xcip outn xp sky130_fd_pr__cap_mim_m3_1 w=70 l=72 $ 10 pF

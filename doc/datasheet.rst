@@ -64,7 +64,7 @@ Pins
    * - hold
      - pbs_channel
      - in
-     - turns the injector's tails and sources off
+     - turns the injector's tails and sources off, and resets the integrator
    * - comp_en
      - pbs_channel
      - in
@@ -189,9 +189,11 @@ lies within half an LSB.
      - the trim changes with the tap in the same clock; a tap not valid
        returns to servo mode
 
-Leaving hold (a search that ends in servo mode, dc falling, or a change to a
-tap that is not valid) starts fast mode and the exit steps as a gain change
-does, because the integrator wanders while it is held. Reset during a search
+While hold is high, a switch from each integrator output to its summing node
+holds the integrator at its own offset, however long DC mode lasts. Leaving
+hold (a search that ends in servo mode, dc falling, or a change to a tap that
+is not valid) starts fast mode and the exit steps as a gain change does, and
+the servo re-acquires the offset from there. Reset during a search
 clears the stored trims and the valid flags. A search needs a quiet input:
 with a signal present the check decisions agree, and the tap stays in servo
 mode.

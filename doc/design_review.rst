@@ -318,14 +318,16 @@ unless a row names another run.
        summing node fed by 1.2 GΩ: 2.4 mV of output offset per pA, about
        65 mV at ff_hot for a minimum low-Vt switch.
      - blocks d at ff_hot
-     - No switch touches the summing nodes. hold pulls the injector's two
-       bias lines to their rails, so its tails and sources stop together.
-       No new device touches a summing node, so the offset budget gains no
-       leakage line.
+     - hold pulls the injector's two bias lines to their rails, so its tails
+       and sources stop together. The integrator's reset switches (DR-38) do
+       touch the summing nodes. Off, their gates sit about 0.8 V below both
+       terminals, and what leaks is alike on both sides.
      - offset and offset_corners with the hold switches, trim DAC and
        comparator in the netlist: 10.4 mV at tt and 10.8 mV worst (ss_hot).
        pbs_injector's hold rows on its extraction: 884 pA differential and
-       27.8 nA common mode at ff_hot with hold high
+       27.8 nA common mode at ff_hot with hold high. With the reset switches
+       drawn, offset_corners at ff_hot: mean about 0 mV, 8.7 mV as
+       \|mean\| + 3σ (``signoff sim``, 2026-12-24)
    * - DR-22
      - Trimmed-servo mode without fast mode trusts a trim that may be stale,
        for example searched at 27 C and used at 105 C.
@@ -439,6 +441,12 @@ mode) are still open and covered by no run.
      - signoff/pbs_trimdac.toml, rows dnl and monotonic on the extraction at
        tt, ss_cold and ff_hot (0.155 LSB worst, every corner monotonic, clean-clone run of 3934840); ``make trimdac-mismatch``,
        30 samples at tt on the schematic (0.283 LSB as |mean| + 3σ, every sample monotonic, doc/mismatch.md)
+   * - DR-38
+     - A long DC mode winds the integrator to its limit, and leaving it
+       misses row e).
+     - row e)
+     - hold closes a reset switch across each integrating capacitor.
+     - hold_change_settling and dc_exit_settling_held
 
 Changes after the review
 ------------------------

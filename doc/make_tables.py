@@ -14,7 +14,7 @@ import sys
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 LINE = re.compile(r"^(\w+) = (\S+)$")
-CHANNEL = "transistors, seven blocks extracted, trim DAC and comparator from schematics"
+CHANNEL = "transistors, eight blocks extracted, comparator from its schematic"
 
 # row (or a tuple of rows shown as one), label, limit, source, format, kind (worst picks max, min, the
 # largest magnitude, or range)
@@ -59,6 +59,10 @@ ROWS = [
     ("search_time", "Search time, cal to busy low (µs)", "≤ 500", CHANNEL, "{:.0f}", "max"),
     ("dc_gain", "DC-mode gain error for a 5 mV step at 36 dB (dB)", "±0.5", CHANNEL, "{:.3f}", "range"),
     ("dc_exit_settling", "DC mode left with the tone on, settling (µs)", "≤ 500", CHANNEL, "{:.0f}", "max"),
+    ("dc_exit_settling_held", "DC mode left after a long DC mode, 1 mV input move, settling (µs)", "≤ 500",
+     CHANNEL, "{:.0f}", "max"),
+    ("hold_change_settling", "e) from a long DC mode at 12 dB, 1 mV input move, settling (µs)", "≤ 500",
+     CHANNEL, "{:.0f}", "max"),
     ("search_drift", "DC-mode output drift, trim of a 27 C search held (mV/K)", "±0.5", CHANNEL, "{:.3f}",
      "range"),
     ("dc_search_residual", "DC-mode output after the operating-point search at 27 C (mV)", "±20", CHANNEL,

@@ -116,7 +116,7 @@ def pair_row():
 # ROW OF DEVICES
 # Entries are (cell, left strip, gate, right strip). A strip on vdd or vss is
 # taken up to the tap rail. The P groups sit in two wells at the ends, the N
-# group with the input pair in the middle.
+# group with the input pair in the middle and the reset switches at its ends.
 def row_plan():
     left_p = (
         [("plvt05l2", "vdd", "pb2", "pb2")]
@@ -132,7 +132,8 @@ def row_plan():
         + [("p2l1", "ib", "ib", "vdd")] * 5
     )
     middle_n = (
-        [("n4l1", "vss", "nb1", "nb1"), ("n2l1", "vss", "nb1", "pb2"), ("n2l1", "vss", "nb1", "ct1"),
+        [("nlvt1l2", "outn", "hold", "gp"),
+         ("n4l1", "vss", "nb1", "nb1"), ("n2l1", "vss", "nb1", "pb2"), ("n2l1", "vss", "nb1", "ct1"),
          ("nlvt1l2", "ct1", "outp", "sa"), ("nlvt1l2", "ct1", "vcm", "sb")]
         + [("n2l2", "vss", "cmi", "s1")] * 2
         + [("n2l05", "s1", "nb2", "outn")]
@@ -142,14 +143,15 @@ def row_plan():
         + [("n2l05", "outp", "nb2", "s2")]
         + [("n2l2", "s2", "cmi", "vss")] * 2
         + [("nlvt1l2", "sb", "vcm", "ct2"), ("nlvt1l2", "sa", "outn", "ct2"),
-           ("n2l1", "ct2", "nb1", "vss"), ("n2l2", "vss", "cmo", "cmo"), ("n042l4", "nb2", "nb2", "vss")]
+           ("n2l1", "ct2", "nb1", "vss"), ("n2l2", "vss", "cmo", "cmo"), ("n042l4", "nb2", "nb2", "vss"),
+           ("nlvt1l2", "outp", "hold", "gn")]
     )
     return [left_p, middle_n, right_p]
 
 
 # CHANNEL TRACKS, TOP TO BOTTOM
 TRACKS = ["vdd", "ib", "pb2", "nb1", "nb2", "sa", "sb", "cmo", "cmi", "vcm", "ct1", "ct2",
-          "s1", "s2", "tail", "gp", "gn", "f1", "f2", "outn", "outp"]
+          "s1", "s2", "tail", "gp", "gn", "f1", "f2", "outn", "outp", "hold"]
 PITCH = 0.7
 STRIP_VIA = 0.2          # above the diffusion's lower edge
 RAIL = 5.0               # lower edge of the tap rails
@@ -339,7 +341,7 @@ def build():
         low, high = span[net]
         ty = track_y[net]
         draw.rect(MET2, low - 0.3, ty - 0.15, high + 0.3, ty + 0.15)
-    for net in ("vdd", "ib", "gp", "gn", "vcm", "cmi", "cmo", "outp", "outn"):
+    for net in ("vdd", "ib", "gp", "gn", "vcm", "cmi", "cmo", "outp", "outn", "hold"):
         draw.label(MET2, net, span[net][0], track_y[net])
     draw.label(MET1, "vss", (n_x0 + n_x1) / 2, RAIL + 0.29)
     for net, cap in (("xp", xcip), ("xn", xcin)):

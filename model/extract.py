@@ -185,7 +185,7 @@ end
 """
 
 INTEGRATOR = BIAS + """
-xint vdd 0 xp xn xp xn outp outn vcm ib_int cm_int cm_int pbs_integrator
+xint vdd 0 xp xn xp xn outp outn vcm ib_int cm_int cm_int 0 pbs_integrator
 * DC path through 1 Gohm keeps the integrator at its operating point
 rdp outn xp 1G
 rdn outp xn 1G
@@ -202,7 +202,7 @@ echo "x_c_int = $&c"
 """
 
 INTEGRATOR_GAIN = BIAS + """
-xint vdd 0 vcm vcm gp gn outp outn vcm ib_int cm_int cm_int pbs_integrator
+xint vdd 0 vcm vcm gp gn outp outn vcm ib_int cm_int cm_int 0 pbs_integrator
 * Inductors close unity feedback at DC only, so the outputs keep their own
 * operating point while the capacitors carry the differential drive.
 lfp outn gp 1e9
@@ -225,7 +225,7 @@ echo "x_a_int = $&a"
 # its own fixture, so the input difference at the operating point is its
 # input-referred offset.
 OFFSETS = BIAS + """
-xint vdd 0 xp xn xp xn ioutp ioutn vcm ib_int icm icm pbs_integrator
+xint vdd 0 xp xn xp xn ioutp ioutn vcm ib_int icm icm 0 pbs_integrator
 rip ioutn xp 1G
 rin ioutp xn 1G
 xota vdd 0 ginp ginn ooutp ooutn vcm ib_ota ocm ocm pbs_ota
@@ -560,7 +560,7 @@ wrdata noise_pseudores.dat onoise_spectrum
 # The integrator with its inputs and gates tied as in the channel, DC held
 # through 1 Gohm and the drive coupled through 1 F, as in the OTA deck.
 INTEGRATOR_NOISE = BIAS + """
-xint vdd 0 xp xn xp xn outp outn vcm ib_int cm_int cm_int pbs_integrator
+xint vdd 0 xp xn xp xn outp outn vcm ib_int cm_int cm_int 0 pbs_integrator
 rdp outn xp 1G noisy=0
 rdn outp xn 1G noisy=0
 vacp acp 0 dc 0 ac 1

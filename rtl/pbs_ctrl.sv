@@ -207,7 +207,8 @@ module pbs_ctrl #(
   // TAP REGISTER, HOLD AND SERVO MODE TIMER
   // Fast mode lasts count clocks, then the three exit steps follow for
   // STEP_CLOCKS each. A start during any of them begins again with fast mode.
-  // Leaving hold is a start too, because the integrator wandered while held.
+  // Leaving hold is a start too: the integrator sat reset at its own offset
+  // while held, so the servo re-acquires the whole offset.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       armed     <= 1'b0;

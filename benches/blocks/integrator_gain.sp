@@ -3,7 +3,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
 iib ib 0 10u
-xint vdd vss xp xn gp gn outp outn vcm ib cm cm pbs_integrator
+xint vdd vss xp xn gp gn outp outn vcm ib cm cm 0 pbs_integrator
 
 * SUMMING NODES AT MID-SUPPLY
 vxp xp 0 {vdd/2}

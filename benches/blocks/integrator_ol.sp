@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vcm vcm 0 {vdd/2}
 iib ib 0 10u
-xint vdd vss xp xn gp gn outp outn vcm ib cm cm pbs_integrator
+xint vdd vss xp xn gp gn outp outn vcm ib cm cm 0 pbs_integrator
 
 * summing nodes held at vdd/2, the 10 pF capacitors load the outputs
 vxp xp 0 {vdd/2}

@@ -17,7 +17,7 @@ vchn chn 0 {vdd/2}
 
 xrep vdd vss ibr fast 0 0 0 vbn vbn vbp pbs_replica
 xres vdd vss chp xp chn xn vbn vbp pbs_pseudores
-xint vdd vss xp xn gp gn outp outn vcm ibi cmo cmi pbs_integrator
+xint vdd vss xp xn gp gn outp outn vcm ibi cmo cmi 0 pbs_integrator
 
 * differential break between x and g, CMFB break between cmo and cmi
 lbp xp gp 1e9

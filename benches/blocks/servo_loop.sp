@@ -38,7 +38,7 @@ clb outb 0 2p
 * and pulls outa back down.
 xrep vdd vss ibr fast 0 0 0 vbn vbn vbp pbs_replica
 xres vdd vss outa xp outb xn vbn vbp pbs_pseudores
-xint vdd vss xp xn xp xn intp intn vcm ibi cm cm pbs_integrator
+xint vdd vss xp xn xp xn intp intn vcm ibi cm cm 0 pbs_integrator
 xinj vdd vss intn intp fa fb ibj vss pbs_injector
 
 .control

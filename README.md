@@ -44,7 +44,7 @@ comparator is simulated from its schematic and is not drawn yet.
  gain[2:0], count[7:0]  ┌──────────┐ sel[4:0]       ┌───────┴────────┐
  clk 250 kHz, rst_n ───►│ pbs_ctrl ├──────────────► │  pbs_replica   │
  cal, dc ──────────────►│   (SV)   ├ fast, step ──► │ mode currents  │
- busy, valid[4:0] ◄─────┤  search  ├ hold ────────► pbs_injector off
+ busy, valid[4:0] ◄─────┤  search  ├ hold ────────► pbs_injector off, pbs_integrator reset
                         │          ├ trim lines ──► pbs_trimdac ──► F (fp, fn)
                         │          ├ comp_clk ────► pbs_comp ◄── outp, outn
                         └────▲─────┘                    │
@@ -67,7 +67,7 @@ gain code, because the injected current always leaves through Rf.
 | fast | in | servo fast mode from pbs_ctrl |
 | step1 to step3 | in | servo exit steps from pbs_ctrl, one at a time |
 | ts, t0 to t7, th | in | trim sign, magnitude (t0 is the LSB) and half-LSB unit from pbs_ctrl |
-| hold | in | turns the injector's tails and sources off |
+| hold | in | turns the injector's tails and sources off, and resets the integrator |
 | comp_en | in | enables the comparator, at most 1 µA while low |
 | clk | in | comparator clock (comp_clk of pbs_ctrl): reset while high, decision at the falling edge |
 | comp | out | comparator decision, high when outp > outn, held until the next decision |
@@ -112,9 +112,11 @@ cal synchroniser.
 | search | rising edge of cal | held | successive approximation | ignored until the end |
 | DC | dc high after a search, selected tap valid | held | stored code of the selected tap | code changes in the same clock; a tap not valid returns to servo mode |
 
-Leaving hold (the end of a search that leaves servo mode, dc falling, or a tap
-that is not valid) starts fast mode and the exit steps, as a gain change does,
-because the integrator wandered while it was held. The trim DAC gives
+While held, the integrator is reset: a switch from each of its outputs to its
+summing node holds it at its own offset, however long DC mode lasts. Leaving
+hold (the end of a search that leaves servo mode, dc falling, or a tap that is
+not valid) starts fast mode and the exit steps, as a gain change does, so the
+servo re-acquires the offset from there. The trim DAC gives
 ±(code + th/2) LSB per side. Four equal segments of 64 LSB a side cover t7 and
 t6, and the next segment feeds a divider of two levels of equal units for the
 rest, so the DAC is monotonic whatever the segments' mismatch. Its reference
