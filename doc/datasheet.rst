@@ -7,8 +7,8 @@ SKY130 with five gains from 12 to 36 dB and an analog servo that removes up to
 after every gain change a sequencer holds a fast corner and leaves it through
 three exit steps, so the output is back within 50 mV well inside 500 µs. A
 comparator and a successive-approximation search store a trim for each tap,
-and in DC mode the servo is held while the stored trim removes the offset, so
-static input changes pass.
+and in DC mode the servo is held while the stored trim removes most of the
+offset, so static input changes pass.
 
 Every transistor figure here comes from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
@@ -161,8 +161,11 @@ to 4, each for 24 clocks.
 Each trial code changes on a rising edge. comp_clk rises at the next falling
 edge and falls at the one after, 6 µs after the code changed, when the
 comparator decides, and the logic takes comp at the following rising edge. The
-stored trim of a tap is its sign and c, applied with th high, so the residual
-lies within half an LSB.
+stored trim of a tap is its sign and c, applied with th high. The residual
+right after a search can exceed half an LSB. The DAC's gate filters then
+settle over seconds from the charge that the settling switch left, which
+moves each stored trim, and at tap 4 at tt the DC-mode offset then fails the
+20 mV of the search rows.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +197,9 @@ holds the integrator at its own offset, however long DC mode lasts. Leaving
 hold (a search that ends in servo mode, dc falling, or a change to a tap that
 is not valid) starts fast mode and the exit steps as a gain change does, and
 the servo re-acquires the offset from there. Reset during a search
-clears the stored trims and the valid flags. A search needs a quiet input:
-with a signal present the check decisions agree, and the tap stays in servo
-mode.
+clears the stored trims and the valid flags. A search needs a quiet input.
+With a signal present the check can still pass, and the tap is then stored
+valid with a wrong trim.
 
 Blocks of the offset search
 ---------------------------

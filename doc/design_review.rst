@@ -341,17 +341,19 @@ unless a row names another run.
        LSB wide.
      - blocks the DC-mode offset goal
      - The search compares at c·LSB with the half unit off and stores c with
-       it on, so the residual is within half an LSB. DNL without mismatch
-       stays within 0.03 LSB at every corner.
+       it on, which centres the rounding. The residual right after a search
+       can still exceed half an LSB, and the stored trims move while the
+       DAC's gate filters settle (datasheet, Offset search and modes).
      - search_residual, worst of five taps over the four corners 6.4 mV
-       (tt); search_offset 13.7 mV at tt over 30 samples; trimdac_codes.sp
-       at tt, ss_cold and ff_hot (DNL 0.007, 0.029 and 0.009 LSB, monotonic)
+       (tt); search_offset 13.7 mV at tt over 30 samples, both right after
+       the search; the trim DAC's dnl row, 0.155 LSB worst at tt, ss_cold
+       and ff_hot on the extraction (clean-clone run of 3934840)
    * - DR-24
      - An LSB from the bench current follows Rf's temperature coefficient,
        about 1.3 mV/K of output at full scale.
      - blocks DC mode over temperature
-     - The LSB is vdd/4 across a string of the gain network's 10 kΩ unit, so
-       the output step is a resistor ratio times vdd. The remaining supply
+     - The LSB is vdd/8 across a res_high_po string, so the output step is a
+       resistor ratio times vdd. The remaining supply
        dependence is stated.
      - search_drift, 0.044 to 0.058 mV/K over the four corners, and −1.4 mV
        of output per mV of vdd at tt (dcmode bench)
@@ -361,8 +363,10 @@ unless a row names another run.
        the signal.
      - the search-time row and the plan's claim
      - No vote. The final code and the one above are compared once more and
-       the tap is valid only if they disagree.
-     - search_tone_valid: tap 4 not valid with the tone on at tt and ss_hot;
+       the tap is valid only if they disagree. A signal can still pass this
+       check, so a search needs a quiet input.
+     - search_tone_valid: tap 4 not valid with the tone on at tt and ss_hot,
+       at one tone phase;
        search_valid and search_tap4_valid: every tap valid with a quiet
        input at every corner
    * - DR-26

@@ -23,7 +23,7 @@ benches through ngspice's d_cosim.
 A clocked comparator on the outputs and a trim DAC into F let the sequencer
 search a trim code for each of the five taps. With the pin dc high after a
 search, the channel runs in DC mode: the servo is held, the stored trim of the
-selected tap cancels the offset, and static input changes pass. The
+selected tap cancels most of the offset, and static input changes pass. The
 comparator is simulated from its schematic and is not drawn yet.
 
 ```
@@ -100,10 +100,12 @@ selected in turn for 24 clocks: two clocks of settling, the sign and eight
 magnitude bits at two clocks each, then the final code c and c + 1 once more.
 The trial code changes on a rising edge, comp_clk falls 6 µs later and the
 comparator decides, and the bit is taken at the next rising edge. A tap is
-valid only if the last two decisions differ, so a signal present during the
-search marks the tap not valid instead of storing a wrong trim. The stored trim
-is c with the half-LSB unit on, which rounds the residual to within half an
-LSB. A search takes 120 clocks, 480 µs at 250 kHz, plus the two clocks of the
+valid only if the last two decisions differ. A signal present during the
+search can still leave a tap valid with a wrong trim, so a search needs a quiet
+input. The stored trim is c with the half-LSB unit on. The residual right
+after a search can exceed half an LSB, and the stored trims move while the
+trim DAC's gate filters settle over seconds (datasheet, section Offset search
+and modes). A search takes 120 clocks, 480 µs at 250 kHz, plus the two clocks of the
 cal synchroniser.
 
 | Mode | Entered by | Servo | Trim | Gain change |
@@ -160,10 +162,10 @@ doc/datasheet.rst gives every corner.
 | Model against transistors, slow corner, worst code | ≤ 15 % | 2.7 % |
 | Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.6 Hz |
 | THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
-| DC-mode offset at tap 4 after a search, \|mean\| + 3σ of 30 samples (search_offset) | ≤ 20 mV | 13.7 mV |
-| DC-mode offset after one search, worst of five taps (search_residual) | ≤ 20 mV | 6.4 mV |
+| DC-mode offset at tap 4 right after the search, \|mean\| + 3σ of 30 samples (search_offset) | ≤ 20 mV | 13.7 mV |
+| DC-mode offset right after the search, worst of five taps (search_residual) | ≤ 20 mV | 6.4 mV |
 | Taps valid after a quiet search (search_valid, search_tap4_valid) | all | 5 of 5, tap 4 alone 1 |
-| Tap 4 valid with the tone on during the search (search_tone_valid) | not valid | not valid |
+| Tap 4 valid with the tone on during the search, at one tone phase (search_tone_valid) | not valid | not valid |
 | Search time, cal to busy low (search_time) | ≤ 500 µs | 490 µs |
 | DC-mode gain error for a 5 mV step at 36 dB (dc_gain) | ±0.5 dB | −0.038 dB |
 | DC mode left with the tone on, settling (dc_exit_settling) | ≤ 500 µs | 87 µs |
