@@ -75,8 +75,8 @@ vhold hold 0 0
 
 * WIRE LOADS
 * The same as pbs_channel's, from layout/floorplan.py.
-cw_dac_loop dac_eo 0 5f
-cw_fn fn 0 38f
+cw_dac_loop dac_eo 0 6f
+cw_fn fn 0 39f
 cw_fp fp 0 38f
 cw_hold hold 0 19f
 cw_ib_inj ib_inj 0 20f

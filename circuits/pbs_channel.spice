@@ -34,9 +34,9 @@ ce_comp_outn outn vss 9f
 * Written by layout/floorplan.py (make floorplan) from the pins of the eight
 * drawn blocks in its floorplan: the half-perimeter of each net's pins plus
 * 20 um a pin, as 0.3 um met3 at 0.086 fF/um. Rerun it when a block's pins move.
-cw_dac_loop dac_loop vss 5f $ 58 um
-cw_fn fn vss 38f $ 448 um
-cw_fp fp vss 38f $ 440 um
+cw_dac_loop dac_loop vss 6f $ 66 um
+cw_fn fn vss 39f $ 450 um
+cw_fp fp vss 38f $ 444 um
 cw_hold hold vss 19f $ 226 um
 cw_ib_inj ib_inj vss 20f $ 234 um
 cw_ib_int ib_int vss 22f $ 255 um

@@ -510,7 +510,7 @@ class TrackChannel:
         placed = {}
         remaining = set(spans)
         while remaining:
-            ready = sorted((net for net in remaining if above[net] <= set(placed)), key=lambda n: spans[n][0])
+            ready = sorted((net for net in remaining if above[net] <= set(placed)), key=lambda n: (spans[n][0], n))
             if not ready:
                 sys.exit(f"{self.name}: stubs cross in a cycle among {sorted(remaining)}")
             row = self.count
