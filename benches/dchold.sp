@@ -181,6 +181,8 @@ foreach tap 0 4
   end
   save outp outn
   stop when time > 10.1u
+* ngspice's default tolerance, as in the settle bench: the comparator is
+* disabled here, so no latch decision needs sign-off's 1e-4.
   option reltol=1e-3
   tran 0.5u 710u 0 1u
   foreach line sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3

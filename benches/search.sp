@@ -103,10 +103,10 @@ altermod out_step2 out_high = 0
 altermod out_step3 out_high = 0
 save outp outn busy valid0 valid1 valid2 valid3 valid4
 stop when time > 3u
-* The transient runs at ngspice's default tolerance: fewer time points than at
-* 1e-4 (half in the tap-4 search) for the same figures (design note "CI past
-* its time and CPU aims").
-option reltol=1e-3
+* The transient keeps sign-off's tolerance of 1e-4. At ngspice's default of
+* 1e-3 the comparator's latch resolved a decision the wrong way at ff_hot with
+* 0.22 V on the preamplifier's outputs, so a tap came out not valid (design
+* note "Search benches: the comparator's latch at the default tolerance").
 tran 0.5u 1.76m 0 1u
 altermod out_sel0 out_low = 0
 altermod out_fast out_high = $vsupply

@@ -59,8 +59,8 @@ foreach polarity 1 -1
   save outp outn
   stop when time > 3u
   * The transient runs at ngspice's default tolerance: fewer time points than at
-  * 1e-4 (half in the tap-4 search) for the same figures (design note "CI past
-  * its time and CPU aims").
+  * 1e-4 for the same figures of this bench, which has no comparator decisions
+  * (design note "CI past its time and CPU aims").
   * The reset at the top of the loop restores 1e-4 for the next operating point.
   option reltol=1e-3
   tran 0.5u 1m 0 1u

@@ -58,8 +58,8 @@ stop when time > 3u
 * The record runs long enough for an exit that leaves a step at the slow
 * corner to settle too, so such a design prints a figure.
 * The transient runs at ngspice's default tolerance: fewer time points than at
-* 1e-4 (half in the tap-4 search) for the same figures (design note "CI past
-* its time and CPU aims").
+* 1e-4 for the same figures of this bench, which has no comparator decisions
+* (design note "CI past its time and CPU aims").
 option reltol=1e-3
 tran 0.5u 3.2m 0 1u
 altermod out_sel0 out_low = 0

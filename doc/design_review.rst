@@ -377,8 +377,9 @@ unless a row names another run.
        starts there, and runs its 30 samples at tt. The other three corners
        are ``make search-mismatch`` (11.2, 11.9 and 15.1 mV at ss_cold,
        ss_hot and ff_hot, doc/mismatch.md). The benches solve with KLU
-       (except dcmode and noise), run their settling and search transients
-       at ngspice's default tolerance, read the supply without an operating
+       (except dcmode and noise), run their settling transients at ngspice's
+       default tolerance and the search transients at 1e-4, read the supply
+       without an operating
        point and step codes without resets (design note "CI past its time and
        CPU aims").
      - The clean-clone run times in the README: within 30 minutes on 8 cores

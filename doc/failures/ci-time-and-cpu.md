@@ -46,9 +46,12 @@ time went:
   point. The row became five rows, gain_mismatch_code0 to gain_mismatch_code4,
   one for each code's statistic as before: 30 runs instead of 150.
 - stab, gain and hp alter their sources in place; none of them resets.
-- The settling and search transients (search, search_tap4, settle, startup,
-  tone) set `option reltol=1e-3` just before `tran`. Their operating points,
-  and every row of fn and thd, stay at 1e-4.
+- The settling transients (settle, startup, tone, and dchold since) set
+  `option reltol=1e-3` just before `tran`. Their operating points, and every
+  row of fn and thd, stay at 1e-4. The search transients (search,
+  search_tap4) did too until the comparator's latch was found to resolve a
+  decision wrongly at that tolerance (design note "Search benches: the
+  comparator's latch at the default tolerance"); they are back at 1e-4.
 - Every channel bench but noise has `.option klu`, which a reset keeps.
   ngspice has no `.noise` with KLU.
 - The tap-4 search releases reset at 4 us and raises cal at 6 us instead of
