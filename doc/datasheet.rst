@@ -10,17 +10,23 @@ comparator and a successive-approximation search store a trim for each tap,
 and in DC mode the servo is held while the stored trim removes most of the
 offset, so static input changes pass.
 
-Every transistor figure here comes from the sign-off run
+The tables of the section Results at every corner come from the sign-off run
 ``signoff run signoff/putbackservo.toml`` that ``.ci/run`` made on a clean
-clone of 95699eb on 2026-12-24 between 01:03 and 01:26 UTC, unless a section
-names another run. In that run the seven drawn blocks (pbs_bias, pbs_gainnet,
+clone of fa9621c on 2026-12-24 between 22:45 and 23:32 UTC. In that run the
+eight drawn blocks, the trim DAC and the integrator's reset switches among
+them, were simulated from their layouts with the capacitance that Magic
+finds, and the comparator from its schematic. Every other transistor figure
+comes from the sign-off run that ``.ci/run`` made on a clean clone of 95699eb
+on 2026-12-24 between 01:03 and 01:26 UTC, unless a section names another
+run. In that run the seven drawn blocks (pbs_bias, pbs_gainnet,
 pbs_ota, pbs_replica, pbs_pseudores, pbs_integrator and pbs_injector) were
 simulated from their layouts with the capacitance that Magic finds, the nets
 between them carry the loads of the floorplan in doc/channel.png, and the trim
 DAC (pbs_trimdac) and comparator (pbs_comp) were simulated from their
 schematics with an estimated 9 fF of wire on each net they share with the
-channel. Model figures come from the model bench of the same run, whose
-parameters are block simulations at the same corner on the same netlists.
+channel. Model figures come from the model bench of the same run as the
+table they stand in, whose parameters are block simulations at the same
+corner on the same netlists.
 
 Pins
 ----
@@ -196,7 +202,10 @@ While hold is high, a switch from each integrator output to its summing node
 holds the integrator at its own offset, however long DC mode lasts. Leaving
 hold (a search that ends in servo mode, dc falling, or a change to a tap that
 is not valid) starts fast mode and the exit steps as a gain change does, and
-the servo re-acquires the offset from there. Reset during a search
+the servo re-acquires the offset from there: after a long DC mode, with the
+input moved 1 mV while held, the output is within 50 mV of final 56 to 73 µs
+after DC mode is left or the gain changes from 12 to 36 dB
+(dc_exit_settling_held and hold_change_settling, four corners). Reset during a search
 clears the stored trims and the valid flags. A search needs a quiet input.
 With a signal present the check can still pass, and the tap is then stored
 valid with a wrong trim.
@@ -379,7 +388,7 @@ Operating and bench conditions
 Results at every corner
 -----------------------
 
-The tables below are generated from the run named above by
+The tables below are generated from the run of fa9621c named above by
 ``make datasheet-tables`` (doc/make_tables.py). Each cell is the worst value
 over the cases that the row runs at that corner (codes, signs, tone phases,
 loops or modes), or the range where the row has two bounds. Rows of

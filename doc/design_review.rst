@@ -392,7 +392,8 @@ unless a row names another run.
      - Leaving hold starts fast mode and the exit steps, as a gain change
        does.
      - dc_exit_settling, DC mode left with the tone on: 87 µs at tt and
-       196 µs worst (ss_cold)
+       196 µs worst (ss_cold); after a long DC mode, dc_exit_settling_held
+       (DR-38)
 
 Review of the landed search and of the drawn search blocks
 ----------------------------------------------------------
@@ -426,7 +427,7 @@ mode) are still open and covered by no run.
        of the search and DC-mode benches"). The extracted DAC (273 devices,
        2185 capacitors) makes every channel bench slower than the schematic
        whose units ran as m-multiplied devices.
-     - The clean-clone run of 3934840: 39 min 28 s and 202 CPU-minutes,
+     - The clean-clone run of fa9621c: 47 min 3 s and 247 CPU-minutes,
        past both aims, so DR-32 stays open in signoff/pending
    * - DR-37
      - Drawn with few devices, a DAC of wide devices in place of units steps
@@ -451,7 +452,8 @@ mode) are still open and covered by no run.
        misses row e).
      - row e)
      - hold closes a reset switch across each integrating capacitor.
-     - hold_change_settling and dc_exit_settling_held
+     - hold_change_settling and dc_exit_settling_held: 56 to 73 µs, four
+       corners (fa9621c run)
 
 Changes after the review
 ------------------------

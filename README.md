@@ -132,51 +132,55 @@ as a ratiometric sensor's offset does too.
 ## Results at typical
 
 The figures below come from the sign-off run `signoff run
-signoff/putbackservo.toml` that `.ci/run` made on a clean clone of 95699eb on
-2026-12-24 between 01:03 and 01:26 UTC. The seven drawn blocks were simulated
-from their layouts with the capacitance that Magic finds, and the trim DAC and
-comparator from their schematics. The corner is tt, 1.8 V, 27 C, with 40 mV of
+signoff/putbackservo.toml` that `.ci/run` made on a clean clone of fa9621c on
+2026-12-24 between 22:45 and 23:32 UTC. The eight drawn blocks were simulated
+from their layouts with the capacitance that Magic finds, and the comparator
+from its schematic. The corner is tt, 1.8 V, 27 C, with 40 mV of
 input DC, and every row of the specification runs in servo mode with the trim
 at zero.
 doc/datasheet.rst gives every corner.
 
 | Row | Limit | tt |
 |---|---|---|
-| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.043 dB |
-| a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch_code0 to 4) | ≤ 0.5 dB | 0.249 dB |
-| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 566 kHz |
+| a) Gain error at 10 kHz, worst code | ≤ 0.5 dB | 0.047 dB |
+| a) over mismatch, \|mean\| + 3σ of 30 samples, worst code (gain_mismatch_code0 to 4) | ≤ 0.5 dB | 0.251 dB |
+| b) Upper −3 dB bandwidth at 36 dB | ≥ 250 kHz | 568 kHz |
 | c) Slow-mode high-pass corner, five codes | 30 to 600 Hz | 133.7 to 137.2 Hz |
-| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 10.4 mV |
+| d) Output offset at 36 dB, \|mean\| + 3σ of 30 mismatch samples | ≤ 20 mV | 8.8 mV |
 | e) Settling after a 12 to 36 dB change, either sign | ≤ 500 µs | 69 µs |
 | e) with a 5 mV peak 10 kHz tone, either sign, two phases (tone_settling) | ≤ 500 µs | 213 µs |
 | f) Input noise, 100 Hz to 100 kHz, 36 dB (from .noise) | ≤ 30 µVrms | 10.2 µVrms |
 | g) Supply current, comparator disabled | ≤ 1.1 mA | 418 µA |
 | Tone gain error from power-up, 36 dB | ≤ 0.5 dB | 0.002 dB |
-| Output DC from power-up with the tone on | ±20 mV | 0.005 mV |
-| Phase margin, main loop, worst code | ≥ 50° | 81° |
+| Output DC from power-up with the tone on | ±20 mV | −0.017 mV |
+| Phase margin, main loop, worst code | ≥ 50° | 79° |
 | Phase margin, main common-mode loop | ≥ 45° | 73° |
 | Phase margin, integrator loop, worst mode | ≥ 45° | 83° |
 | Phase margin, integrator common-mode loop | ≥ 45° | 90° |
 | Phase margin, replica bias loop, worst mode (stability_replica) | ≥ 45° | 86° |
+| Phase margin, trim DAC reference loop, lines low and th high (stability_trimdac) | ≥ 45° | 77° |
 | Start-up from a 10 µs ramp, codes 0 and 4 | ≤ 1000 µs | 95 µs |
 | Model against transistors, slow corner, worst code | ≤ 15 % | 2.7 % |
-| Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.6 Hz |
+| Model's slow corner, five codes (model_corner) | 30 to 600 Hz | 130.6 to 133.5 Hz |
 | THD at 1 Vpp, 10 kHz, 36 dB (stretch) | ≤ −60 dBc | −77.4 dBc |
-| DC-mode offset at tap 4 right after the search, \|mean\| + 3σ of 30 samples (search_offset) | ≤ 20 mV | 13.7 mV |
-| DC-mode offset right after the search, worst of five taps (search_residual) | ≤ 20 mV | 6.4 mV |
+| DC-mode offset at tap 4 right after the search, \|mean\| + 3σ of 30 samples (search_offset) | ≤ 20 mV | 12.4 mV |
+| DC-mode offset right after the search, worst of five taps (search_residual) | ≤ 20 mV | 5.8 mV |
 | Taps valid after a quiet search (search_valid, search_tap4_valid) | all | 5 of 5, tap 4 alone 1 |
 | Tap 4 valid with the tone on during the search, at one tone phase (search_tone_valid) | not valid | not valid |
 | Search time, cal to busy low (search_time) | ≤ 500 µs | 490 µs |
 | DC-mode gain error for a 5 mV step at 36 dB (dc_gain) | ±0.5 dB | −0.038 dB |
-| DC mode left with the tone on, settling (dc_exit_settling) | ≤ 500 µs | 87 µs |
-| DC-mode drift with a 27 C trim held, −40 to 105 C (search_drift) | ±0.5 mV/K | 0.058 mV/K |
-| DC-mode output after the operating-point search at 27 C (dc_search_residual) | ±20 mV | 5.7 mV |
-| f) with the trim at full scale (noise_trim) | ≤ 30 µVrms | 10.0 µVrms |
+| DC mode left with the tone on, settling (dc_exit_settling) | ≤ 500 µs | 93 µs |
+| DC mode left after a long DC mode, input moved 1 mV while held (dc_exit_settling_held) | ≤ 500 µs | 59 µs |
+| e) from a long DC mode at 12 dB, input moved 1 mV while held (hold_change_settling) | ≤ 500 µs | 59 µs |
+| DC-mode drift with a 27 C trim held, −40 to 105 C (search_drift) | ±0.5 mV/K | −0.010 mV/K |
+| DC-mode output after the operating-point search at 27 C (dc_search_residual) | ±20 mV | 4.6 mV |
+| f) with the trim at full scale (noise_trim) | ≤ 30 µVrms | 10.1 µVrms |
 
 The worst corners are in the datasheet. The replica loop's margin is lowest in
 fast mode at ff_hot (55.6°), the tone case is slowest at ss_hot (286 µs), the
-bandwidth is lowest at ss_hot (427 kHz), and leaving DC mode is slowest at
-ss_cold (196 µs). The search's rows are met at every corner they run at. CI
+bandwidth is lowest at ss_hot (430 kHz), and leaving DC mode is slowest at
+ss_cold (195 µs), or at ss_hot (73 µs) after a long DC mode. The search's rows
+are met at every corner they run at. CI
 runs the mismatch row at tt, and `make search-mismatch` gave 11.2, 11.9 and
 15.1 mV at ss_cold, ss_hot and ff_hot (doc/mismatch.md).
 The logic rows come from the same run: the self-checking bench compared 56127
@@ -186,10 +190,10 @@ setup slack at the slow corner and 0.078 ns of hold slack at the fast corner,
 both with a 5 % derate.
 
 The model bench of the same run prints the model's own figures beside these.
-At tt the model gives 10.9 mV of offset (|mean| + 3σ of 30 samples of its
-block decks) against 10.4 mV, 10.1 µVrms of noise against 10.2 µVrms, and
+At tt the model gives 7.9 mV of offset (|mean| + 3σ of 30 samples of its
+block decks) against 8.8 mV, 10.1 µVrms of noise against 10.2 µVrms, and
 73 µs and up to 198 µs of settling without and with the tone against 69 µs and
-213 µs. The datasheet has every corner and how far apart they are.
+213 µs. The model has no DC mode. The datasheet has every corner and how far apart they are.
 
 ![Differential output from power-up at tt](doc/fn_tt.png)
 
@@ -259,19 +263,20 @@ the trim DAC's configurations each plant a layout fault that LVS catches. The
 trim DAC's row is its DNL over the 512 levels of the positive sign, on the
 extraction. Only a last line
 of SIGNOFF PASS is signed off. What is not built yet or not met stands in
-signoff/pending, which the test command prints. It now holds only the
-block-level budgets of the plan that are still missed.
+signoff/pending, which the test command prints. It now holds the block-level
+budgets of the plan that are still missed, the comparator that is not drawn
+yet, and CI's time and CPU aims.
 
-The clean-clone `.ci/run` of 95699eb (2026-12-24, 01:03 to 01:26 UTC) took
-22 minutes 12 seconds on 8 cores and 116 CPU-minutes (6779 s user and 206 s
-system, from `/usr/bin/time`), within the 30 minutes and 150 CPU-minutes that
-CI aims at. It ran pytest (121 passed), the eight configurations, the spec
-check (43 rows in 809 s) and the seven faults planted in every run (all
-caught, in 432 s). Spread over 2 cores the same CPU time would take about an
-hour; that is an estimate, not a run on 2 cores. The run of d9367f3 had taken
-38 minutes and 238 CPU-minutes; the design note "CI past its time and CPU
-aims" (doc/failures/) gives what changed in the benches and what their
-figures did.
+The clean-clone `.ci/run` of fa9621c (2026-12-24, 22:45 to 23:32 UTC) took
+47 minutes 3 seconds on 8 cores and 247 CPU-minutes (14529 s user and 274 s
+system, from `/usr/bin/time`), past the 30 minutes and 150 CPU-minutes that
+CI aims at; both stand in signoff/pending. It ran pytest (130 passed), the
+nine configurations, the spec check (46 rows in 1590 s) and the seven faults
+planted in every run (all caught). Spread over 2 cores the same CPU time
+would take about two hours, which is CI's limit; that is an estimate, not a
+run on 2 cores. The largest shares of its simulator time, sampled per run
+folder: search_tap4 with its 30 mismatch searches 48 CPU-minutes, the faults
+19, offset 19, search 19, stab 17 and the trim DAC's codes 16.
 
 ## Tree
 

@@ -29,3 +29,7 @@ search.sp and search_tap4.sp run their transients at sign-off's 1e-4 again.
 The settling benches, which make no comparator decision, stay at 1e-3. At
 ff_hot the tap-4 deck then took 219 CPU-seconds for its two runs, against
 about 56 for one at 1e-3, so CI's CPU time grows.
+
+The clean-clone `.ci/run` of fa9621c (2026-12-24, 22:45 to 23:32 UTC) then
+met every search row at the four corners: five taps valid, search_residual
+6.3 mV worst (ff_hot), search_tap4_valid 1 at each corner.
