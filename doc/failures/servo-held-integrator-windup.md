@@ -39,3 +39,8 @@ before the hold net reached the floorplan, the other two the present ones). The 
 summing node is the concern of design review DR-21: the offset row at ff_hot
 over its 30 samples gave a mean of about 0 mV and |mean| + 3σ of 8.7 mV
 (`signoff sim ... offset --corner ff_hot`, same day).
+
+The clean-clone `.ci/run` of fa9621c (2026-12-24, 22:45 to 23:32 UTC) gave
+hold_change_settling 58.9, 55.5, 73.4 and 67.6 µs and dc_exit_settling_held
+59.0, 55.5, 73.5 and 67.6 µs at tt, ss_cold, ss_hot and ff_hot, on the
+extraction with the comparator from its schematic.
