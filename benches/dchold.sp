@@ -92,7 +92,7 @@ foreach tap 0 4
 * The servo is held, and the trim searched at 40 mV by operating points with
 * the logic's decisions and an ideal comparator: the sign at zero trim, then
 * each bit kept while the output stays on the sign's side.
-  foreach line sel0 sel1 sel2 sel3 sel4 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold
+  foreach line sel0 sel1 sel2 sel3 sel4 fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold
     altermod out_$line out_low = 0
     altermod out_$line out_high = 0
   end
@@ -199,11 +199,9 @@ foreach tap 0 4
   let vd = v(outp) - v(outn)
   wrdata dchold{$tap}.dat vd
   destroy all
+* The reset restores 1e-4 and the bridges' levels for the next case, whose
+* operating points pin every line again.
   reset
-* Slow mode and no trim again for the next case's operating points.
-  foreach line fast step1 step2 step3 ts t0 t1 t2 t3 t4 t5 t6 t7 th hold
-    altermod out_$line out_high = 0
-  end
 end
 .endc
 .end

@@ -12,6 +12,9 @@ import gdstk
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "layout"))
+import floorplan  # noqa: E402
+
 SCRIPTS = sorted(os.path.basename(path)[:-3] for path in glob.glob(os.path.join(ROOT, "layout", "pbs_*.py")))
 SEEDS = ("1", "2")
 
@@ -28,7 +31,7 @@ def geometry(path):
 
 
 def test_every_drawn_block_has_a_script():
-    assert len(SCRIPTS) == 8, SCRIPTS
+    assert SCRIPTS == sorted(name for row in floorplan.ROWS for name in row)
 
 
 @pytest.mark.parametrize("block", SCRIPTS)
