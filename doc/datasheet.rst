@@ -205,7 +205,8 @@ is not valid) starts fast mode and the exit steps as a gain change does, and
 the servo re-acquires the offset from there: after a long DC mode, with the
 input moved 1 mV while held, the output is within 50 mV of final 56 to 73 µs
 after DC mode is left or the gain changes from 12 to 36 dB
-(dc_exit_settling_held and hold_change_settling, four corners). Reset during a search
+(dc_exit_settling_held and hold_change_settling, four corners, clean-clone
+run of fa9621c, extraction). Reset during a search
 clears the stored trims and the valid flags. A search needs a quiet input.
 With a signal present the check can still pass, and the tap is then stored
 valid with a wrong trim.

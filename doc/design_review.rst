@@ -327,7 +327,7 @@ unless a row names another run.
        pbs_injector's hold rows on its extraction: 884 pA differential and
        27.8 nA common mode at ff_hot with hold high. With the reset switches
        drawn, offset_corners at ff_hot: mean about 0 mV, 8.7 mV as
-       \|mean\| + 3σ (``signoff sim``, 2026-12-24)
+       \|mean\| + 3σ (``signoff sim`` on the extraction, 2026-12-24)
    * - DR-22
      - Trimmed-servo mode without fast mode trusts a trim that may be stale,
        for example searched at 27 C and used at 105 C.

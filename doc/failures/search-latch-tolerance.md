@@ -11,7 +11,8 @@ ended one code off, and its two check decisions agreed.
 
 A record of the tap-4 search at ff_hot with the comparator's nodes saved
 (`signoff sim ... search_tap4 --corner ff_hot --samples 0`, run copies
-outside the project) showed the channel's output steady at +23.2 mV at
+outside the project, on the extraction with the comparator from its
+schematic) showed the channel's output steady at +23.2 mV at
 code 174 and the preamplifier's outputs 0.222 V apart, the right way, yet
 the latch resolved low at that decision. Twenty microseconds later the same
 code and the same input gave the right decision. The search transients ran at

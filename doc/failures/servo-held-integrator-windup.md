@@ -38,7 +38,7 @@ from tap 4 at tt, 55.5 and 55.5 µs at ss_cold, and 67.6 and 67.6 µs at ff_hot
 before the hold net reached the floorplan, the other two the present ones). The switch's off-state leakage into the
 summing node is the concern of design review DR-21: the offset row at ff_hot
 over its 30 samples gave a mean of about 0 mV and |mean| + 3σ of 8.7 mV
-(`signoff sim ... offset --corner ff_hot`, same day).
+(`signoff sim ... offset --corner ff_hot` on the extraction, same day).
 
 The clean-clone `.ci/run` of fa9621c (2026-12-24, 22:45 to 23:32 UTC) gave
 hold_change_settling 58.9, 55.5, 73.4 and 67.6 µs and dc_exit_settling_held
